@@ -1,0 +1,127 @@
+# chb_lsup_dcvs_1 sizing
+
+## Design
+
+chb_lsup_dcvs_1 is the library's conventional up-shifter and its reference cell. An input inverter on VDDL (MPI, MNI) makes AN. The pull-down pair MN1 (gate A) and MN2 (gate AN) sets a cross-coupled PMOS pair MP1 and MP2 on VDD, whose nodes are NB, which falls when A rises, and N, which rises when A rises. The output inverter MPO and MNO drives X from NB, so X = A.
+
+| port | direction | domain |
+|---|---|---|
+| A | input | VDDL |
+| X | output | VDD |
+| VDDL | supply | low supply, MPI source and NWell island |
+| VDD | supply | high supply (VDDH) |
+| VSS | ground | |
+
+The chosen sizes are in `../chb_lsup_dcvs_1.cdl`, one line per device with its total W. The layout generator folds them into the fingers below.
+
+| device | W (um) | L (um) | fingers |
+|---|---|---|---|
+| MPI | 2.85 | 0.13 | 5 of 0.57 |
+| MNI | 0.64 | 0.13 | 1 |
+| MN1 | 3.60 | 0.13 | 4 of 0.90 |
+| MN2 | 4.50 | 0.13 | 5 of 0.90 |
+| MP1, MP2 | 0.15 | 2.00 | 1 |
+| MPO | 1.00 | 0.13 | 1 |
+| MNO | 0.90 | 0.13 | 1 |
+
+## Bench
+
+`run.sh` measures the CDL as written, and `run.sh sweep` adds every size in `candidates.txt`. Each run gets its own folder under `OUT` (default `/tmp/chb_lsup_dcvs_1_sizing`) with a copy of the kit's `.spiceinit`, and the summary lands in `OUT/summary.txt`. Every ngspice run is single-threaded, and up to `JOBS` (default `nproc`) of them run side by side. The CDL's devices become instances of the kit's `sg13_lv_nmos` and `sg13_lv_pmos` subcircuits, and the models come from `cornerMOSlv.lib` with PDK=ihp-sg13g2.
+
+X drives 0.1 pF. A is a square wave from 0 V to VDDL with 2 ns edges, and all figures come from the second period.
+
+| corner | models | temperature | VDD | VDDL | input |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | mos_tt | 25 C | 1.20 V | 0.40 V | 10 MHz |
+| slow_1p08V_125C | mos_ss | 125 C | 1.08 V | 0.36 V | 10 MHz |
+| slow_1p08V_m40C | mos_ss | -40 C | 1.08 V | 0.36 V | 100 kHz |
+
+The delays run from A at 50 % of VDDL to X at 50 % of VDD, and tpd is the larger edge. Static power is the power from VDD, VDDL and the input source at the operating point with A held low and held high, and we report the mean. A state in which X does not follow A is reported as a failure rather than as leakage. vddl_min is the lowest VDDL at which X is within 10 % of each rail at the end of each half period, found by bisection between 100 mV and VDD to 5 mV. The column "settled" also asks that N reach within 10 % of each rail by then, so that the next edge starts from a finished state.
+
+## Results of the chosen size
+
+| figure | typ_1p20V_25C | slow_1p08V_125C | limit |
+|---|---|---|---|
+| tpd_lh | 4.38 ns | 5.92 ns | |
+| tpd_hl | 13.95 ns | 20.48 ns | |
+| tpd | 13.95 ns | 20.48 ns | 25 ns at both, goal 5 ns at typ |
+| static power, A low | 263 pW | 1543 pW | |
+| static power, A high | 298 pW | 1862 pW | |
+| static power, mean | 281 pW | 1702 pW | 1000 pW at typ, goal 220 pW |
+| vddl_min | 371 mV | 326 mV | 400 mV at typ, 360 mV at slow, goal 300 mV at typ |
+
+Every specified limit is met. The three goals are not: tpd is 14 ns, the static power is 281 pW and vddl_min at typ is 371 mV.
+
+## Sizes tried
+
+Every size keeps MP1 and MP2 at 0.15/2.00 um (except size4), MNO at 0.90 um and all other L at 0.13 um.
+
+| size | MPI | MNI | MN1 | MN2 | MP1, MP2 W/L | MPO |
+|---|---|---|---|---|---|---|
+| size1 | 0.57 | 0.45 | 3.60 | 3.60 | 0.15/2.00 | 2.00 |
+| size2 | 0.57 | 0.45 | 3.60 | 3.60 | 0.15/2.00 | 1.00 |
+| size3 | 0.57 | 0.45 | 5.40 | 5.40 | 0.15/2.00 | 1.00 |
+| size4 | 0.57 | 0.45 | 5.40 | 5.40 | 0.15/1.00 | 1.00 |
+| size5 | 1.71 | 0.45 | 3.60 | 3.60 | 0.15/2.00 | 1.00 |
+| size6 | 1.71 | 0.45 | 3.60 | 5.40 | 0.15/2.00 | 1.00 |
+| size7 | 1.71 | 0.30 | 3.60 | 5.40 | 0.15/2.00 | 1.00 |
+| size8 | 1.71 | 0.90 | 3.60 | 5.40 | 0.15/2.00 | 1.00 |
+| size9 | 1.71 | 0.90 | 2.70 | 5.40 | 0.15/2.00 | 1.00 |
+| size10 | 2.28 | 0.90 | 3.60 | 5.40 | 0.15/2.00 | 1.00 |
+| size11 | 2.28 | 0.64 | 3.60 | 4.50 | 0.15/2.00 | 1.00 |
+| size12 | 2.85 | 0.64 | 3.60 | 5.40 | 0.15/2.00 | 1.00 |
+| chosen | 2.85 | 0.64 | 3.60 | 4.50 | 0.15/2.00 | 1.00 |
+
+Widths are in um. The figures at typ_1p20V_25C follow.
+
+| size | tpd_lh (ns) | tpd_hl (ns) | static, mean (pW) | vddl_min (mV) | settled |
+|---|---|---|---|---|---|
+| size1 | 3.98 | 34.78 | 274 | 392 | yes |
+| size2 | 4.37 | 33.99 | 245 | 392 | yes |
+| size3 | 2.80 | 36.97 | 365 | 388 | yes |
+| size4 | 3.58 | 38.18 | 353 | 392 | yes |
+| size5 | 4.38 | 18.71 | 248 | 379 | yes |
+| size6 | 4.39 | 16.79 | 308 | 371 | yes |
+| size7 | 4.39 | 14.60 | 308 | 371 | yes |
+| size8 | 4.38 | 17.30 | 309 | 371 | yes |
+| size9 | 9.81 | 16.87 | 284 | 388 | yes |
+| size10 | 4.38 | 14.97 | 311 | 371 | yes |
+| size11 | 4.38 | 15.18 | 279 | 371 | yes |
+| size12 | 4.39 | 13.47 | 312 | 371 | yes |
+| chosen | 4.38 | 13.95 | 281 | 371 | yes |
+
+The figures at slow_1p08V_125C follow.
+
+| size | tpd_lh (ns) | tpd_hl (ns) | static, mean (pW) | vddl_min (mV) | settled |
+|---|---|---|---|---|---|
+| size1 | 4.83 | 49.38 | 1630 | 364 | yes |
+| size2 | 5.73 | 48.17 | 1423 | 360 | yes |
+| size3 | 3.84 | 42.64 | 2245 | 307 | yes |
+| size4 | 4.67 | 46.66 | 2244 | 360 | yes |
+| size5 | 5.92 | 26.15 | 1465 | 337 | yes |
+| size6 | 5.92 | 20.27 | 1877 | 330 | yes |
+| size7 | 5.92 | 14.55 | 1878 | 334 | no |
+| size8 | 5.93 | 25.42 | 1883 | 326 | yes |
+| size9 | 11.09 | 24.74 | 1708 | 345 | yes |
+| size10 | 5.93 | 22.17 | 1902 | 326 | yes |
+| size11 | 5.92 | 22.25 | 1683 | 326 | yes |
+| size12 | 5.92 | 19.27 | 1918 | 330 | yes |
+| chosen | 5.92 | 20.48 | 1702 | 326 | yes |
+
+## Why this size
+
+The falling edge of X sets tpd. When A falls, MPI has to lift AN to VDDL before MN2 can pull N down against MP2, and only then can MP1 lift NB. MN2 runs in subthreshold, so each few tens of millivolts that AN lacks cost it a large share of its current, and a single island finger of MPI left tpd_hl near 35 ns at typ and over 40 ns at slow whatever the width of the pull-down pair (size2 to size4). Five island fingers bring tpd_hl to 20.5 ns at slow, which leaves about 18 % of the limit for the wiring that extraction adds, where four fingers (size11) leave 11 %.
+
+MNI looks like a free delay knob but is not. When A rises, the Miller coupling of the rising N through MN2 holds AN up, and a small MNI leaves MN2 half on for most of the half period. size7 shows the fastest tpd_hl at slow only because N had not reached VDD before the next edge, so its delay depends on the data history. MNI at 0.64 um lets N settle at both corners.
+
+MP1 and MP2 at the minimum W and the longest L allowed keep the contention that MN1 and MN2 must win small. Halving L (size4) made tpd_lh, tpd_hl and vddl_min all worse. At typ with 0.5 V on the drain, an NMOS with 0.40 V on its gate gives about 0.66 uA per um against 2.8 uA from one such PMOS, so MN1 needs several um. MN1 at 2.70 um (size9) more than doubled tpd_lh, so we keep 3.60 um. MN2 at 5.40 um instead of 4.50 um (size12) gains 1.2 ns at slow for 31 pW more leakage at typ, so we keep 4.50 um. A 2.00 um MPO (size1) gained 0.4 ns on the rising edge, lost 0.8 ns on the falling one and added 29 pW, so MPO is one 1.00 um finger.
+
+The goals are out of reach for this topology at this area. The leakage is set by the off pull-down width, about 30 pW per um of NMOS at 1.20 V, and vddl_min at typ stays near 370 mV for every size that also meets tpd.
+
+## Slow cold corner
+
+At slow_1p08V_m40C with VDDL 0.36 V and a 100 kHz input, the chosen size does not convert. X stays below 5 nV through both halves of the period and N never rises. With A held high the operating point keeps X low and draws 41 nW through MN1 fighting MP1, so the run reports no static figure for that state. The bisection finds that the cell converts at this corner only from VDDL 479 mV up. No size in the tables above converted at 0.36 V, and their vddl_min at this corner lay between 464 and 494 mV. This matches the plan, which specifies this cell at typ_1p20V_25C and slow_1p08V_125C only.
+
+## Run
+
+All figures above come from one `run.sh sweep` with ngspice-45 on 2026-12-19.
