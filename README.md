@@ -1,0 +1,60 @@
+# channelbridge
+
+channelbridge is a cell library for the IHP SG13G2 process. Its cells carry a four-phase bundled-data channel from an always-on domain on a low supply, VDDL, into the 1.2 V core. The kit has no level shifters and no Muller cells, so we draw them ourselves: up- and down-shifters, C-elements, a mutex and a latch controller, in rows that abut the kit's sg13g2_stdcell cells. A generator places and routes each cell from its hand-written schematic, and the machine's `signoff` command judges the result.
+
+The first cell is chb_lsup_dcvs_1, the conventional cross-coupled up-shifter, which is also the library's reference cell.
+
+## Getting started
+
+On a fresh machine, from the repository's root:
+
+```
+make
+make test
+```
+
+`make` builds every cell into `build/`. `make test` runs the unit tests and then `signoff run signoff/chb_ref.toml`, and prints the pending list. CI runs exactly these two commands in `.ci/run`, after installing what they need.
+
+## Sign-off
+
+The last line that `signoff` prints decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and CI accepts it while the library is being built. SIGNOFF FAIL and SIGNOFF ERROR fail CI.
+
+The specification's limits are locked. `signoff/chb_ref.limits.toml` and `signoff/chb.limits.toml` are equal copies of the locked files, and we never edit them.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Python 3.11 with `requirements.txt` (z3-solver, klayout, pytest, each pinned) | the generator and the tests |
+| KLayout's Python module, klayout.db | writing and reading layouts |
+| the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | rules, kit cells, DRC deck and device models |
+| ngspice | sizing and characterisation |
+| Magic and Netgen | extraction and LVS, run by `signoff` |
+| OpenROAD-flow-scripts | placing and routing the blocks, in a later part |
+| `signoff` | sign-off of the library |
+
+`.ci/run` installs the Python packages and the few system packages that it calls. The EDA tools and the kit come with the machine.
+
+## Other targets
+
+| command | what it does |
+|---|---|
+| `make lef` | builds the cells and copies their LEF from `build/lef/` into `lef/`, to be committed |
+| `make drc` | runs the kit's DRC deck on each freshly built cell, the designer's quick loop |
+| `make widths` | searches each cell's narrowest width, whose result goes into the cell's generator input |
+| `make clean` | removes `build/` |
+
+`make` never runs `make drc`. A fault planted in the generator must reach `signoff`, and a build that stops on a DRC marker would hide it.
+
+## Repository
+
+| path | holds |
+|---|---|
+| `cellgen/` | the generator: rule table, row template, z3 model, layout and LEF writers, DRC loop |
+| `cells/CELL/` | each cell's CDL schematic, Verilog model and generator input |
+| `lef/`, `lib/` | committed LEF and Liberty, generated and marked so |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `doc/` | row template, design review, study and datasheets |
+| `tests/` | unit tests, own test inputs and planted faults |
+
+Later parts add `char/` (characterisation), `benches/`, `pinaccess/` (an independent pin-access checker) and `block/` (the channelbridge block and the reference row).
