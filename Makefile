@@ -3,7 +3,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-CELLS := chb_lsup_dcvs_1
+# A cell is built once its generator input is committed beside its CDL.
+CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.toml))))
 CONFIG := signoff/chb_ref.toml
 
 BUILD_CELLS := $(addprefix build-,$(CELLS))
@@ -21,7 +22,7 @@ $(BUILD_CELLS): build-%:
 
 lef: all
 	mkdir -p lef
-	cp $(CELLS:%=build/lef/%.lef) lef/
+	$(if $(CELLS),cp $(CELLS:%=build/lef/%.lef) lef/)
 
 # Print the pending list whatever the verdict, then pass signoff's exit status on.
 test:

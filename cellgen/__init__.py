@@ -1,0 +1,1 @@
+"""Cell generator for the channelbridge library on IHP SG13G2."""
