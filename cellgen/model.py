@@ -12,7 +12,6 @@ from math import ceil
 
 import z3
 
-from .rules import DBU_PER_UM
 
 
 class ModelError(Exception):
@@ -42,25 +41,6 @@ class Shape:
     y1: object
     present: object = True
     owner: str = ""
-
-
-@dataclass
-class Solution:
-    cell: str
-    width: int
-    fingers: list
-    placement: dict
-    nets: dict
-    terminals: list
-    trunks: dict
-    drops: list
-    pads: list
-    extensions: list
-    access: dict
-    misses: list
-    geometry: dict
-    rlimit_used: int = 0
-    extra: dict = field(default_factory=dict)
 
 
 def fold(device, row, template):
@@ -114,7 +94,6 @@ class CellModel:
         t = self.template
         r = self.rules
         island = self.config.get("island")
-        self.fixed = {}
         self.rail_nets = {"VSS": "bottom", "VDD": "top"}
         vss, vdd = self.net("VSS"), self.net("VDD")
         self.shapes.append(Shape("M1", vss, -10**6, 10**6, -t.rail_half, t.rail_half, owner="rail"))
@@ -340,7 +319,6 @@ class CellModel:
                                          y - t.m1_trunk_half, y + t.m1_trunk_half, present=used,
                                          owner=f"trunk_{name}_{part}"))
             self.link(name)
-        self.connections = []
         single = {key: [] for key in self.trunk}
         grounded = {name: [] for name in self.rail_nets}
         for index, term in enumerate(self.terms):
@@ -385,7 +363,6 @@ class CellModel:
                                          present=z3.And(member, joins, z3.Not(direct)), owner=f"drop_{index}"))
                 reached.append((z3.And(member, joins), z3.If(direct, track, via), name,
                                 z3.And(member, ext) if ext is not None else None))
-                self.connections.append((index, name, z3.And(member, joins), direct, via, track))
             if term["kind"] == "gate":
                 y = pad_track * t.track_y
                 self.shapes.append(Shape("M1", term["net"], x - t.m1_pad_half_x, x + t.m1_pad_half_x,
