@@ -34,13 +34,32 @@ Status of chb_lsup_dcvs_1
 -------------------------
 
 The sized netlist (cells/chb_lsup_dcvs_1/sizing) has 21 fingers, five of
-them in the VDDL island. We asked the model, in this session, about the
-floorplans that put MPI in the island, MNI in the lower left row, MN1, MN2
-and MNO in the lower right row, and MP1, MP2 and MPO in the VDDH row, in
-several orders and offsets, at 44 and 48 sites. Every one was ``unsat``. The
-unsat cores name Metal1 trunks of A, N and NB that must cross the strips and
-gate pads of the lower right and VDDH rows, where only track 4 is free.
-Rows of NMOS above the island fail on poly, because the island's gate pads
-on track 4 sit under them. The cell therefore has no generator input yet.
-More routing room between the rows, or Metal1 jogs in the trunks, is the
-next step.
+them in the VDDL island. In this session we asked the model about floorplans
+with MPI in the island, MNI in the lower left row, MN2, MN1 and MNO in the
+lower right row and MP1, MP2 and MPO in the VDDH row, each question with seed
+1 and an rlimit of 400 million. The table gives the answers. The offset is
+the number of columns that the VDDH row starts after its first legal column.
+
+=========================================  ======  =====  ======  ==============
+lower right row, VDDH row                  offset  sites  answer  rlimit used
+=========================================  ======  =====  ======  ==============
+MN2 MN1 MNO, MP1 MP2 MPO                   1       44     unsat
+MN2 MN1 MNO, MP1 MP2 MPO                   1       45     unsat   7.8 million
+MN2 MN1 MNO, MP1 MP2 MPO                   3       46     unsat   8.2 million
+MN2 MN1 MNO, MP1 MP2 MPO                   3       47     unsat   8.6 million
+MN2 MN1 MNO, MP1 MP2 MPO                   5       48     sat     11.5 million
+MN2 MN1 MNO, MP1 MP2 MPO                   7       51     unsat
+MN2 MN1 MNO, MP1 MP2 MPO                   9       53     sat
+MN1 MN2 MNO, MP1 MP2 MPO                   1       44     unsat
+MN2 MN1 MNO, MPO MP2 MP1                   1       44     unsat
+=========================================  ======  =====  ======  ==============
+
+Where the VDDH row lies over most of the lower right row, the unsat cores
+name Metal1 trunks of A, N and NB that must cross the strips and gate pads
+of both rows, where only track 4 is free. Rows of NMOS above the island fail
+on poly, because the island's gate pads on track 4 sit under them. The first
+floorplan that fits is 48 sites wide (23.04 um), against 7.26 um2 for
+sg13g2_buf_1 and 30.84 um2 for sg13g2_dlhq_1. Its generator input is not
+committed yet, because the writer that would turn the answer into a layout
+is not written. More routing room between the rows, or Metal1 jogs in the
+trunks, should bring the width down.
