@@ -1,8 +1,8 @@
 """z3 model that places a cell's fingers and routes it in Metal1 and Metal2.
 
 Fingers sit in the template's rows on the 0.48 um column grid, packed from the
-row's first legal column. Each signal net gets one Metal1 trunk on a 0.42 um
-track, and each terminal reaches it directly or by a Metal2 drop. Every
+row's first legal column. Each net gets up to two Metal1 trunks on 0.42 um
+tracks, and each terminal reaches one directly or by a Metal2 drop. Every
 spacing comes from the rule table. The build asks one decision question at
 the width committed in the cell's generator input.
 """
@@ -12,6 +12,8 @@ from math import ceil
 
 import z3
 
+# Wider than every spacing rule of the model, so pairs this far apart need no constraint.
+FAR = 300
 
 
 class ModelError(Exception):
@@ -66,12 +68,11 @@ def fold(device, row, template):
 
 
 class CellModel:
-    def __init__(self, circuit, config, template, drop=()):
+    def __init__(self, circuit, config, template):
         self.circuit = circuit
         self.config = config
         self.template = template
         self.rules = template.rules
-        self.drop = set(drop)
         self.width = config["width_sites"] * template.site
         self.columns = config["width_sites"] - 1
         self.solver = z3.Solver()
@@ -154,7 +155,6 @@ class CellModel:
 
     def build(self):
         t = self.template
-        r = self.rules
         self.frame()
         devices = {device.name: device for device in self.circuit.devices}
         placed = []
@@ -420,7 +420,8 @@ class CellModel:
                     bottom = z3.If(ext, -t.rail_half, bottom)
                 else:
                     top = z3.If(ext, t.height + t.rail_half, top)
-        self.shapes.append(Shape("M1", term["net"], x - 80, x + 80, bottom, top, owner=f.name))
+        half = t.cont // 2
+        self.shapes.append(Shape("M1", term["net"], x - half, x + half, bottom, top, owner=f.name))
         self.strips.append((index, term, bottom, top))
 
     def add_tie_strip(self, term, reached):
@@ -432,7 +433,8 @@ class CellModel:
         self.tie_contacts = [first + k * pitch for k in range(count)]
         bottom, top = self.strip_span(self.tie_contacts, reached)
         x = term["column"] * t.site
-        self.shapes.append(Shape("M1", term["net"], x - 80, x + 80, bottom, top, owner="tie"))
+        half = t.cont // 2
+        self.shapes.append(Shape("M1", term["net"], x - half, x + half, bottom, top, owner="tie"))
         self.tie_strip = (bottom, top)
 
     def strap_side(self, group):
@@ -474,17 +476,14 @@ class CellModel:
             first = self.start[group[0].name] * t.site + group[0].span * t.site // 2 - group[0].l // 2
             last = self.start[group[-1].name] * t.site + group[-1].span * t.site // 2 + group[-1].l // 2
             self.shapes.append(Shape("GatPoly", net, first, last, *strap, owner=f"strap_{f.device}"))
-            anchor = strap
+            near = strap[1] if below else strap[0]
         else:
-            anchor = (row.y0, row.y0)
+            near = row.y0
         x = column * t.site
         pad_y = pad_track * t.track_y
         half = t.poly_pad_half
-        bottom = z3.If(pad_y < row.y0, pad_y - half, anchor[1] if below else anchor[0])
-        top = z3.If(pad_y < row.y0, anchor[1] if below else anchor[0], pad_y + half)
-        if len(group) == 1:
-            bottom = z3.If(pad_y < row.y0, pad_y - half, row.y0)
-            top = z3.If(pad_y < row.y0, row.y0, pad_y + half)
+        bottom = z3.If(pad_y < row.y0, pad_y - half, near)
+        top = z3.If(pad_y < row.y0, near, pad_y + half)
         owner = f.name if len(group) == 1 else f"pad_{f.device}"
         self.shapes.append(Shape("GatPoly", net, x - half, x + half, bottom, top, owner=owner))
 
@@ -527,7 +526,7 @@ class CellModel:
                 b = self.shapes[j]
                 if a.owner and a.owner == b.owner:
                     continue
-                if ranges[i] and ranges[j] and (ranges[i][1] + 300 <= ranges[j][0] or ranges[j][1] + 300 <= ranges[i][0]):
+                if ranges[i] and ranges[j] and (ranges[i][1] + FAR <= ranges[j][0] or ranges[j][1] + FAR <= ranges[i][0]):
                     continue
                 if a.layer == b.layer and a.layer in same_layer:
                     self.keep_apart(a, b, same_layer[a.layer], allow_touch=True)

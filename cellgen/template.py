@@ -5,6 +5,7 @@ from the kit neighbour envelope; doc/template.rst lists them with their rules.
 """
 
 from dataclasses import dataclass
+from math import ceil
 
 from . import envelope as kit_envelope
 from .rules import RuleTable
@@ -66,7 +67,7 @@ class Template:
 
         # gate pads hold a via pad and reach M1.d on their own
         self.m1_pad_half_x = self.m1_end
-        self.m1_pad_half_y = -(-int(-(-r.area("M1.d") // (2 * self.m1_pad_half_x))) // 10) * 5
+        self.m1_pad_half_y = ceil(r.area("M1.d") / (2 * self.m1_pad_half_x) / 10) * 5
 
         # rows, and the tracks where their gates take a contact
         def below(track):
