@@ -68,27 +68,67 @@ Findings of the first review
      - Pin z3-solver to 4.13.3.0 and write its version into the generated views.
      - ``requirements.txt`` pins z3-solver==4.13.3.0, and ``.ci/run`` installs from it. signoff's rebuilt check on a clean CI compares the committed LEF with the one just built, once the generator issue commits it.
 
-Cases of the second review
---------------------------
+Findings of the second review
+-----------------------------
 
-A second review read the plan and the specification without simulating. None of its cases has been simulated here yet, because none of the cells that they concern is built. Each stands on the pending list under a project key until its part is built.
+A second reading of the plan against the specification found four cases (S1 to S4), the first floorplan of chb_lsup_dcvs_1 showed that the plan's area estimate was wrong (S5), and a further review of those fixes found five more faults (S6 to S10). *Design review of the architecture*, section Second round, gives them in full. Each fix is in the plan and in the locked limits, which ``signoff/chb_ref.limits.toml`` and ``signoff/chb.limits.toml`` copy unedited. The runs named below as done are the sizing runs of *chb_lsup_dcvs_1 sizing*. No layout, bench or block exists yet, so no other check below has run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 50 45
+   :widths: 5 30 8 27 30
 
-   * - case
+   * - id
      - failing case
-     - status
-   * - 1
-     - Req and data cross through separate up-shifters, and the delay rows bound only the slower edge. At the cold corner a data bit can fall long after req arrives, so the latch captures old data.
-     - Not built yet. The block and chb_latchctl_1 come later, with a stated data-to-req lead and a check at the latches.
-   * - 2
-     - Every corner lowers VDDL and VDD together, so no corner has VDDL at its low end with VDD at its high end, where the cross-coupled PMOS is strongest against the subthreshold pull-down.
-     - Not built yet for chb_lsup_lk_1, which is checked at that supply pair when it is sized.
-   * - 3
-     - With the core unpowered and VDDL up, a down-shifter whose first inverter sits on VDD can drive ack high to the always-on domain.
-     - Not built yet. chb_lsdn_1 comes later, with both inverters on VDDL and a row that X stays low with VDD off.
-   * - 4
-     - The plan relies on a hysteresis row for chb_lsup_lk_1, but the locked limits hold none, so a wrong hysteresis width would pass.
-     - Not built yet. A project row in ``signoff/chb.toml`` bounds hysteresis when chb_lsup_lk_1 is built.
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Data and req cross in identical up-shifters whose two edges differ widely at the cold corner. A data bit that falls just before req rises can reach its latch long after req reaches the controller, and the latch keeps the old value.
+     - high
+     - The channel states a data-to-req lead per corner from the characterised edges, req takes the slower edge only where the order holds at every corner, and the block's bench checks data before latch enable with each corner's SDF.
+     - The channelbridge bench at every corner, with the block. It stands on the pending list as ``case:data_req_skew``.
+   * - S2
+     - The corners lower VDD and VDDL together, yet the two supplies move independently. VDDL at its low end with VDD at its high end gives the cross-coupled PMOS more drive and the subthreshold pull-down none.
+     - high
+     - Conversion rows at VDD 1.32 V at the slow corners for every up-shifter and for chb_lscelem_1, and at slow_1p08V_125C for chb_lsup_dcvs_1. Benches take VDD from the corner.
+     - The ``converts_vdd_max`` rows of the locked limits. For chb_lsup_dcvs_1 the sizing run at ss, 125 C, VDD 1.32 V gives vddl_min 338 mV against the 360 mV row. The shifter bench (characterisation issue) will judge the drawn cell, and the row is pending until then.
+   * - S3
+     - With VDDL up and VDD at 0 V, a down-shifter whose first inverter sits on VDD drives its VDDL output high, and the always-on sender reads that as ack.
+     - high
+     - Both inverters of chb_lsdn_1 on VDDL, and a row that X stays below 36 mV with VDD at 0 V.
+     - ``chb_lsdn_1_vdd_off``, pending until chb_lsdn_1 is drawn, together with ``case:lsdn_false_ack``.
+   * - S4
+     - The plan relied on a hysteresis row for chb_lsup_lk_1 that the locked limits lacked, so a cell with no hysteresis passed.
+     - high
+     - A locked window of 20 to 100 mV at every corner for chb_lsup_lk_1 and chb_lsup_lk_2.
+     - ``chb_lsup_lk_1_hysteresis`` and ``chb_lsup_lk_2_hysteresis``, pending until those cells and their bench exist.
+   * - S5
+     - The first model put every contact column on the 0.48 um grid, kept Metal1 trunks straight and left the band over the island empty. chb_lsup_dcvs_1 needed 48 sites, and a plain inverter 6 sites against 4 for sg13g2_inv_1.
+     - high
+     - Contacts and gates on the manufacturing grid at the rules' pitch, pins alone on the tracks, NMOS over the island and Metal1 jogs, with under 30 sites as the estimate for the DCVS.
+     - The committed widths and their generator tests, and the datasheets' comparison with the kit (generator issue).
+   * - S6
+     - ``[limits]`` cannot narrow a specification row, and the locked hysteresis window alone does not catch a doubled feedback width, which moves a subthreshold threshold by about 25 mV.
+     - high
+     - The project's own row ``chb_lsup_lk_1_hysteresis_tolerance`` with the design's window, which the hysteresis fault targets.
+     - The hysteresis ``[[fault]]``, which comes with chb_lsup_lk_1 and is pending as ``fault:hysteresis_width``.
+   * - S7
+     - The edge gap of a shifter grows with the supply pair and can change sign, so a req edge chosen from the nominal pairs can arrive before a data bit.
+     - high
+     - Delay rows at VDD 1.32 V, the lead taken from the worst point of the supply box, and a SPICE check of a req and data pair at the VDD-max pair.
+     - The ``delay_vdd_max`` rows and the block bench. For chb_lsup_dcvs_1 the sizing run at ss, 125 C, VDD 1.32 V gives tpd 20.52 ns against the 25 ns row, with the falling edge 12.7 ns slower than the rising one. The block bench stands on the pending list as ``case:data_req_skew``.
+   * - S8
+     - With VDDL at 0 V and VDD ramped up, a shifter's latch can settle with X high, so the core sees req on both channels and raises ack into a dead domain.
+     - high
+     - Isolation AND gates with a core-side enable on every shifted line of the block, the supply order in every datasheet, and a stretch row for shifters that hold X low by themselves.
+     - The ``power_up_goal`` rows and the block bench with VDDL off. The sizing run of chb_lsup_dcvs_1 settles X below 1 mV at all five MOS corners, with the table in *chb_lsup_dcvs_1 sizing*. The bench on the drawn cell comes with the characterisation issue.
+   * - S9
+     - A correct down-shifter prints vdd_off_mv near 0.1 mV, which signoff takes for a missing unit prefix against a 36 mV limit.
+     - medium
+     - The bench lists vdd_off_mv and power_up_mv under ``as_printed``.
+     - The shifter bench (characterisation issue) for power_up_mv, and the chb_lsdn_1 bench for vdd_off_mv.
+   * - S10
+     - Four cold crossings at 2500 ns each take the whole 10 us period of the cold event rate.
+     - medium
+     - A locked cycle row for the block, 100 ns at typ and slow-hot, 10 us cold.
+     - ``channelbridge_cycle`` and ``channelbridge_cycle_cold``, pending until the block and its handshake bench exist.

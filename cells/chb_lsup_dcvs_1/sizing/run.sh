@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
 # Measure chb_lsup_dcvs_1 in ngspice at its corners, and with "sweep" each size in candidates.txt too.
+# "powerup" instead reads X after VDD ramps up with VDDL at 0 V, at the five MOS corners.
 # Everything is written under OUT (default /tmp/chb_lsup_dcvs_1_sizing), never into the repository.
 set -euo pipefail
 
@@ -14,6 +15,16 @@ corners=(
     "typ_1p20V_25C tt 25 1.20 0.40 1e7"
     "slow_1p08V_125C ss 125 1.08 0.36 1e7"
     "slow_1p08V_m40C ss -40 1.08 0.36 1e5"
+    "slow_125C_1p32V ss 125 1.32 0.36 1e7"
+)
+
+# The power-up run keeps 25 C and 1.20 V and varies the MOS corner alone.
+powerup_corners=(
+    "tt tt 25 1.20 0 1e7"
+    "ss ss 25 1.20 0 1e7"
+    "ff ff 25 1.20 0 1e7"
+    "sf sf 25 1.20 0 1e7"
+    "fs fs 25 1.20 0 1e7"
 )
 
 # Write the CDL as a simulation netlist, with the kit's devices as subcircuit instances.
@@ -95,7 +106,7 @@ measure() {
     dir=$out/$name/$cname
     mkdir -p "$dir"
     cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$dir/"
-    cp "$here/tran.sp" "$here/static.sp" "$dir/"
+    cp "$here/tran.sp" "$here/static.sp" "$here/powerup.sp" "$dir/"
     netlist "$dir/dut.spi" "$overrides"
 
     tran=$(simulate "$dir" tran.sp "$vddl")
@@ -120,6 +131,37 @@ measure() {
                 ns(lh), ns(hl), ns(tpd), pw(plow), pw(phigh), pw(mean), vmin, settled
         }'
 }
+
+# X at the end of the power-up run, at each MOS corner.
+powerup() {
+    local dir result
+    read -r cname _ _ vdd _ _ <<< "$corner"
+    dir=$out/powerup/$cname
+    mkdir -p "$dir"
+    cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$here/powerup.sp" "$dir/"
+    netlist "$dir/dut.spi" ""
+    result=$(simulate "$dir" powerup.sp 0)
+    awk -v corner="$cname" -v x="$(pick "$result" x_end)" \
+        'BEGIN { printf "%-8s %-16s %11s\n", "chosen", corner, x == "fail" ? "fail" : sprintf("%.1f", x * 1000) }'
+}
+
+if [[ ${1:-} == powerup ]]; then
+    mkdir -p "$out/powerup"
+    limit=${JOBS:-$(nproc)}
+    rows=()
+    for corner in "${powerup_corners[@]}"; do
+        row=$out/powerup/${corner%% *}.row
+        rows+=("$row")
+        while (( $(jobs -rp | wc -l) >= limit )); do wait -n; done
+        powerup > "$row" &
+    done
+    wait
+    {
+        printf "%-8s %-16s %11s\n" size corner power_up_mv
+        cat "${rows[@]}"
+    } | tee "$out/powerup.txt"
+    exit 0
+fi
 
 # Chosen size from the CDL, then the candidates when asked.
 sizes=("chosen|")

@@ -35,22 +35,39 @@ X drives 0.1 pF. A is a square wave from 0 V to VDDL with 2 ns edges, and all fi
 | typ_1p20V_25C | mos_tt | 25 C | 1.20 V | 0.40 V | 10 MHz |
 | slow_1p08V_125C | mos_ss | 125 C | 1.08 V | 0.36 V | 10 MHz |
 | slow_1p08V_m40C | mos_ss | -40 C | 1.08 V | 0.36 V | 100 kHz |
+| slow_125C_1p32V | mos_ss | 125 C | 1.32 V | 0.36 V | 10 MHz |
+
+The last line is the slow-hot corner with VDD at its maximum, where the specification holds vddl_min to 360 mV and tpd to 25 ns. The two supplies move independently, and VDD high with VDDL low gives the cross-coupled PMOS the most drive against the pull-down.
 
 The delays run from A at 50 % of VDDL to X at 50 % of VDD, and tpd is the larger edge. Static power is the power from VDD, VDDL and the input source at the operating point with A held low and held high, and we report the mean. A state in which X does not follow A is reported as a failure rather than as leakage. vddl_min is the lowest VDDL at which X is within 10 % of each rail at the end of each half period, found by bisection between 100 mV and VDD to 5 mV. The column "settled" also asks that N reach within 10 % of each rail by then, so that the next edge starts from a finished state.
 
 ## Results of the chosen size
 
-| figure | typ_1p20V_25C | slow_1p08V_125C | limit |
-|---|---|---|---|
-| tpd_lh | 4.38 ns | 5.92 ns | |
-| tpd_hl | 13.95 ns | 20.48 ns | |
-| tpd | 13.95 ns | 20.48 ns | 25 ns at both, goal 5 ns at typ |
-| static power, A low | 263 pW | 1543 pW | |
-| static power, A high | 298 pW | 1862 pW | |
-| static power, mean | 281 pW | 1702 pW | 1000 pW at typ, goal 220 pW |
-| vddl_min | 371 mV | 326 mV | 400 mV at typ, 360 mV at slow, goal 300 mV at typ |
+| figure | typ_1p20V_25C | slow_1p08V_125C | slow_125C_1p32V | limit |
+|---|---|---|---|---|
+| tpd_lh | 4.38 ns | 5.92 ns | 7.86 ns | |
+| tpd_hl | 13.95 ns | 20.48 ns | 20.52 ns | |
+| tpd | 13.95 ns | 20.48 ns | 20.52 ns | 25 ns at each, goal 5 ns at typ |
+| static power, A low | 263 pW | 1543 pW | 2227 pW | |
+| static power, A high | 298 pW | 1862 pW | 2559 pW | |
+| static power, mean | 281 pW | 1702 pW | 2393 pW | 1000 pW at typ, goal 220 pW |
+| vddl_min | 371 mV | 326 mV | 338 mV | 400 mV at typ, 360 mV at each slow point, goal 300 mV at typ |
 
-Every specified limit is met. The three goals are not: tpd is 14 ns, the static power is 281 pW and vddl_min at typ is 371 mV.
+Every specified limit is met, the VDD-max point included, so the VDD-max rows did not call for a new size. The three goals are not met: tpd is 14 ns, the static power is 281 pW and vddl_min at typ is 371 mV.
+
+## Power-up
+
+`run.sh powerup` holds VDDL and A at 0 V, ramps VDD from 0 V to 1.20 V in 10 us at 25 C, and reads X at 100 us with 0.1 pF on it.
+
+| MOS corner | X at 100 us |
+|---|---|
+| tt | 0.0 mV |
+| ss | 0.0 mV |
+| ff | 0.0 mV |
+| sf | 0.0 mV |
+| fs | 0.0 mV |
+
+X settles low at every MOS corner, below 1 uV in each run, so this size meets the power-up goal of 108 mV in the schematic run. With VDDL at 0 V, MN1 and MN2 are both off, and the latch falls to the side that the larger leakage of MN2 (4.50 um against 3.60 um for MN1) pulls down. N goes low, MP1 lifts NB to VDD, and the output inverter holds X at 0 V. A copy of the deck with a 100 ns ramp, run by hand at tt, ss and sf, gave the same state. The balance rests on the MN1 to MN2 ratio, so a resize that evens them must rerun this table. The plan reports a simulated DCVS that settles high at tt, ss and sf. We did not run that circuit, and this size does not behave so.
 
 ## Sizes tried
 
@@ -108,6 +125,26 @@ The figures at slow_1p08V_125C follow.
 | size12 | 5.92 | 19.27 | 1918 | 330 | yes |
 | chosen | 5.92 | 20.48 | 1702 | 326 | yes |
 
+The figures at slow_125C_1p32V, with VDD at 1.32 V, follow.
+
+| size | tpd_lh (ns) | tpd_hl (ns) | static, mean (pW) | vddl_min (mV) | settled |
+|---|---|---|---|---|---|
+| size1 | fail | fail | 2344 | 367 | no |
+| size2 | 3.95 | fail | 2033 | 367 | no |
+| size3 | 3.82 | 41.20 | 3189 | 314 | yes |
+| size4 | 5.31 | 50.91 | 3182 | 367 | no |
+| size5 | 7.81 | 28.12 | 2075 | 348 | yes |
+| size6 | 7.94 | 18.79 | 2655 | 343 | no |
+| size7 | 7.98 | 11.66 | 2657 | 348 | no |
+| size8 | 7.78 | 25.48 | 2660 | 338 | yes |
+| size9 | 26.52 | 24.69 | 2413 | 357 | yes |
+| size10 | 7.80 | 21.99 | 2680 | 338 | yes |
+| size11 | 7.83 | 22.45 | 2373 | 338 | yes |
+| size12 | 7.92 | 18.50 | 2697 | 338 | yes |
+| chosen | 7.86 | 20.52 | 2393 | 338 | yes |
+
+With VDD at 1.32 V the cross-coupled PMOS gain drive that the subthreshold pull-down lacks. size1, size2 and size4, each with a single island finger or a short PMOS, then miss a rail at 0.36 V, and their vddl_min rises to 367 mV. The chosen size keeps 22 mV below the 360 mV row there.
+
 ## Why this size
 
 The falling edge of X sets tpd. When A falls, MPI has to lift AN to VDDL before MN2 can pull N down against MP2, and only then can MP1 lift NB. MN2 runs in subthreshold, so each few tens of millivolts that AN lacks cost it a large share of its current, and a single island finger of MPI left tpd_hl near 35 ns at typ and over 40 ns at slow whatever the width of the pull-down pair (size2 to size4). Five island fingers bring tpd_hl to 20.5 ns at slow, which leaves about 18 % of the limit for the wiring that extraction adds, where four fingers (size11) leave 11 %.
@@ -124,4 +161,4 @@ At slow_1p08V_m40C with VDDL 0.36 V and a 100 kHz input, the chosen size does no
 
 ## Run
 
-All figures above come from one `run.sh sweep` with ngspice-45 on 2026-12-19.
+The figures of the first three corners come from one `run.sh sweep` with ngspice-45 on 2026-12-19. The slow_125C_1p32V column and the power-up table come from a second `run.sh sweep` and a `run.sh powerup`, both with ngspice-45 on 2026-12-19, after the VDD-max corner was added to the deck. The second sweep repeated the other corners' figures of the chosen size unchanged.
