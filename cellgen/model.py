@@ -1,10 +1,10 @@
-"""z3 model that places a cell's fingers and routes it in Metal1 and Metal2.
+"""z3 model that routes a cell's placed fingers in Metal1 and Metal2.
 
-Fingers sit in the template's rows on the 0.48 um column grid, packed from the
-row's first legal column. Each net gets up to two Metal1 trunks on 0.42 um
-tracks, and each terminal reaches one directly or by a Metal2 drop. Every
-spacing comes from the rule table. The build asks one decision question at
-the width committed in the cell's generator input.
+The generator input gives each row's finger order, flips and offset, and the
+fingers are packed at the rules' contacted pitch on the 5 nm grid. z3 then
+places the gate contacts and the Metal1 trunks, links and Metal2 drops, under
+the rule table's spacings, and finds Via1 access points for the pins on the
+track crossings. The build asks one decision question at the committed width.
 """
 
 from dataclasses import dataclass, field
@@ -12,8 +12,11 @@ from math import ceil
 
 import z3
 
-# Wider than every spacing rule of the model, so pairs this far apart need no constraint.
-FAR = 300
+GRID = 5
+BIG = 10 ** 6
+
+# Shapes of the row that the writer draws itself.
+FRAME = ("rail_VSS", "rail_VDD", "tap", "vddh_tap")
 
 
 class ModelError(Exception):
@@ -31,40 +34,88 @@ class Finger:
     w: int
     l: int
     span: int
+    flip: bool = False
+    xl: int = 0
+    y0: int = 0
+    y1: int = 0
+
+    @property
+    def xr(self):
+        return self.xl + self.span
+
+    @property
+    def gx(self):
+        return self.xl + self.span // 2
+
+    @property
+    def left_net(self):
+        return self.drain if self.flip else self.source
+
+    @property
+    def right_net(self):
+        return self.source if self.flip else self.drain
 
 
 @dataclass
-class Shape:
+class Rect:
     layer: str
-    net: object
+    net: str
     x0: object
     x1: object
     y0: object
     y1: object
     present: object = True
     owner: str = ""
+    bounds: tuple = (-BIG, BIG)
+    on_foot: object = False
+
+
+@dataclass
+class Terminal:
+    kind: str
+    net: str
+    x: object
+    core: tuple
+    owner: str
+    bounds: tuple
+    bottom: object = None
+    top: object = None
+    trunk: object = None
+    drop: object = None
+    via_y: object = None
 
 
 def fold(device, row, template):
+    """Split a device into equal fingers that fit its row, on the 5 nm grid."""
     height = row.y1 - row.y0
     count = max(1, ceil(device.w / height))
-    width = device.w // count
-    if width * count != device.w or width % 5:
-        for count in range(count, count + 8):
-            if device.w % count == 0 and (device.w // count) % 5 == 0 and device.w // count <= height:
-                width = device.w // count
-                break
-        else:
-            raise ModelError(f"{device.name}: W = {device.w} nm does not fold into equal fingers of {height} nm or less")
-    rules = template.rules
-    reach = device.l + 2 * rules.nm("Cnt.f") + rules.nm("Cnt.a")
-    landing = rules.nm("Cnt.a") + 2 * rules.nm("Cnt.c")
-    if width < landing:
-        reach = max(reach, device.l + 2 * (landing // 2 + rules.nm("Gat.d")))
-    span = max(2, ceil(reach / template.site))
+    for count in range(count, count + 8):
+        width = device.w // count
+        if width * count == device.w and width % GRID == 0 and width <= height:
+            break
+    else:
+        raise ModelError(f"{device.name}: W = {device.w} nm does not fold into equal fingers of {height} nm or less")
+    r = template.rules
+    span = device.l + 2 * r.nm("Cnt.f") + template.cont
+    if width < 2 * template.cont_land:
+        # The contact landing of a narrow finger keeps Gat.d from its gate.
+        span = max(span, device.l + 2 * (template.cont_land + r.nm("Gat.d")))
+    span = -(-span // (2 * GRID)) * 2 * GRID
     return [Finger(f"{device.name}_{index}" if count > 1 else device.name, device.name, row.name,
                    device.gate, device.source, device.drain, width, device.l, span)
             for index in range(count)]
+
+
+def grid_int(name):
+    return GRID * z3.Int(name)
+
+
+def smaller(a, b):
+    return z3.If(a < b, a, b)
+
+
+def larger(a, b):
+    return z3.If(a > b, a, b)
 
 
 class CellModel:
@@ -74,503 +125,590 @@ class CellModel:
         self.template = template
         self.rules = template.rules
         self.width = config["width_sites"] * template.site
-        self.columns = config["width_sites"] - 1
         self.solver = z3.Solver()
         self.solver.set("random_seed", config.get("seed", 1))
-        self.shapes = []
-        self.net_ids = {}
+        self.rects = []
+        self.vias = []
+        self.pad_contacts = []
         self.build()
-
-    # nets
-    def net(self, name):
-        if name not in self.net_ids:
-            self.net_ids[name] = len(self.net_ids) + 1
-        return self.net_ids[name]
 
     def add(self, *constraints):
         self.solver.add(*constraints)
 
-    # geometry of the template that does not move
+    def rect(self, layer, net, x0, x1, y0, y1, present=True, owner="", bounds=None):
+        if bounds is None:
+            bounds = (x0, x1) if isinstance(x0, int) and isinstance(x1, int) else (-BIG, BIG)
+        shape = Rect(layer, net, x0, x1, y0, y1, present, owner, bounds)
+        self.rects.append(shape)
+        return shape
+
+    def via_at(self, net, x, y, present, owner, bounds):
+        t = self.template
+        half = t.via // 2
+        self.vias.append(self.rect("Via1", net, x - half, x + half, y - half, y + half, present, owner, bounds))
+        mx, my = t.via_m2_half
+        return self.rect("M2", net, x - mx, x + mx, y - my, y + my, present, owner, bounds)
+
+    def build(self):
+        self.frame()
+        self.place()
+        self.actives()
+        self.gates()
+        self.route()
+        self.separate()
+        self.access()
+
+    # fixed geometry of the row
     def frame(self):
         t = self.template
         r = self.rules
-        island = self.config.get("island")
-        self.rail_nets = {"VSS": "bottom", "VDD": "top"}
-        vss, vdd = self.net("VSS"), self.net("VDD")
-        self.shapes.append(Shape("M1", vss, -10**6, 10**6, -t.rail_half, t.rail_half, owner="rail"))
-        self.shapes.append(Shape("M1", vdd, -10**6, 10**6, t.height - t.rail_half, t.height + t.rail_half, owner="rail"))
-        self.shapes.append(Shape("Activ", 0, -10**6, 10**6, -t.tap_half, t.tap_half, owner="tap"))
-        if not island:
-            self.vddh_left = None
+        self.rect("M1", "VSS", -BIG, BIG, -t.rail_half, t.rail_half, owner="rail_VSS")
+        self.rect("M1", "VDD", -BIG, BIG, t.height - t.rail_half, t.height + t.rail_half, owner="rail_VDD")
+        self.rect("Activ", "", -BIG, BIG, -t.tap_half, t.tap_half, owner="tap")
+        self.island = self.config.get("island")
+        self.vddh_left = None
+        if not self.island:
+            self.rect("Activ", "", -BIG, BIG, *t.vddh_tap, owner="vddh_tap")
             return
-        stripe_column = island["stripe_track"]
-        if stripe_column not in t.vddl_stripe_tracks:
-            raise ModelError(f"the VDDL stripe must sit on track {t.vddl_stripe_tracks}, not {stripe_column}")
-        half = t.cont // 2 + r.nm("Cnt.c")
-        tie_x = t.column_x(stripe_column)
-        self.island_left = tie_x - half - r.nm("NW.e")
+        track = self.island.get("stripe_track")
+        if track not in t.vddl_stripe_tracks:
+            raise ModelError(f"the VDDL stripe must sit on track {' or '.join(map(str, t.vddl_stripe_tracks))}, not {track}")
+        self.tie_x = track * t.site
+        self.island_left = self.tie_x - t.cont_land - r.nm("NW.e")
         if self.island_left < t.island_left_min:
             raise ModelError(f"island left edge {self.island_left} nm is nearer the side than {t.island_left_min} nm")
-        self.island_right = t.column_x(island["last_column"]) + half + r.nm("NW.c")
-        self.vddh_left = self.island_right + r.nm("NW.b1")
-        vddl = self.net("VDDL")
-        self.stripe_column = stripe_column
-        self.tie = (tie_x - half, tie_x + half)
-        y0, y1 = t.island_pmos
-        self.shapes.append(Shape("Activ", vddl, tie_x - half, tie_x + half, y0, y1, owner="tie"))
-        self.shapes.append(Shape("M2", vddl, tie_x - t.m2_half, tie_x + t.m2_half, 0, t.vddl_stripe_top, owner="stripe"))
-        foot_left = (self.island_left - t.foot_reach - t.foot_left_offset) // t.site * t.site + t.foot_left_offset
-        foot_right = -((-(self.island_right + t.foot_reach - t.foot_right_offset)) // t.site) * t.site + t.foot_right_offset
-        self.foot = (foot_left, foot_right)
-        self.shapes.append(Shape("M2", vddl, foot_left, foot_right, 0, t.foot_top, owner="foot"))
 
-    def row_limits(self, row):
-        """First and last contact column of a row, from the keep-outs around it."""
+    def tie(self):
+        """The island's N+ tie under the VDDL stripe, and the stripe and foot."""
+        t = self.template
+        y0, y1 = t.island_pmos
+        x = self.tie_x
+        self.rect("Activ", "VDDL", x - t.cont_land, x + t.cont_land, y0, y1, owner="tie")
+        contacts = self.contact_rows(y0, y1)
+        core = (contacts[0] - t.m1_cap, contacts[-1] + t.m1_cap)
+        self.tie_contacts = contacts
+        terminal = Terminal("tie", "VDDL", x, core, "tie", (x, x))
+        via_y = (y0 + y1) // 2 // GRID * GRID
+        self.via_at("VDDL", x, via_y, True, "stripe", (x, x))
+        vx, vy = t.via_m1_half
+        self.rect("M1", "VDDL", x - vx, x + vx, via_y - vy, via_y + vy, owner="tie", bounds=(x - vx, x + vx))
+        self.rect("M2", "VDDL", x - t.via_m2_half[0], x + t.via_m2_half[0], 0, t.vddl_stripe_top, owner="stripe")
+        left = (self.island_left - t.foot_reach - t.foot_left_offset) // t.site * t.site + t.foot_left_offset
+        right = -(-(self.island_right + t.foot_reach - t.foot_right_offset) // t.site) * t.site + t.foot_right_offset
+        if left < 0 or right > self.width:
+            raise ModelError(f"the VDDL foot from {left} to {right} nm leaves the cell")
+        self.foot = (left, right)
+        self.rect("M2", "VDDL", left, right, 0, t.foot_top, owner="foot")
+        return terminal
+
+    def contact_rows(self, y0, y1, limit=None, align="middle"):
+        """Contact centres over a column of active, as many as fit, or up to a limit at one end."""
         t = self.template
         r = self.rules
-        half = t.cont // 2 + r.nm("Cnt.c")
-        side = t.envelope.nwell_overhang + r.nm("NW.d") if row.kind == "nmos" else r.nm("Act.b") // 2
-        left, right = side, self.width - side
-        if self.config.get("island"):
-            if row.name == "lower_left":
-                right = self.island_left - r.nm("NW.d")
-            elif row.name == "island":
-                left = self.tie[1] + r.nm("pSD.d1") + r.nm("pSD.c")
-                right = self.island_right - r.nm("NW.c")
-            elif row.name == "lower_right":
-                left = self.island_right + r.nm("NW.d")
-            elif row.name == "upper":
-                right = self.vddh_left - r.nm("NW.d")
-            elif row.name == "vddh":
-                left = self.vddh_left + r.nm("NW.c")
-        first = -((-(left + half)) // t.site)
-        last = (right - half) // t.site
-        return first, last
+        count = max(1, (y1 - y0 - 2 * r.nm("Cnt.c") - t.cont) // t.cont_pitch + 1)
+        if limit is not None and limit < count:
+            count = limit
+            low = y0 + r.nm("Cnt.c") + t.cont // 2
+            high = y1 - r.nm("Cnt.c") - t.cont // 2 - (count - 1) * t.cont_pitch
+            first = low if align == "bottom" else high
+        else:
+            first = (y0 + y1) // 2 - (count - 1) * t.cont_pitch // 2
+            first = first // GRID * GRID
+        return [first + index * t.cont_pitch for index in range(count)]
 
-    def break_columns(self):
-        """Columns between the last contact of one active and the first of the next."""
+    # placement from the generator input
+    def place(self):
         t = self.template
-        half = t.cont // 2 + self.rules.nm("Cnt.c")
-        return -((-(2 * half + self.rules.nm("Act.b"))) // t.site)
-
-    def build(self):
-        t = self.template
-        self.frame()
+        r = self.rules
         devices = {device.name: device for device in self.circuit.devices}
         placed = []
         self.fingers = []
-        self.given_flip = {}
-        for row_name, entries in self.config["rows"].items():
-            if row_name not in t.rows:
-                raise ModelError(f"unknown row {row_name}")
-            row = t.rows[row_name]
+        self.chains = []
+        rows = self.config["rows"]
+        for name in rows:
+            if name not in t.rows:
+                raise ModelError(f"unknown row {name}")
+            if t.rows[name].island != bool(self.island) and name not in ("vddh", "vddh_low"):
+                raise ModelError(f"row {name} is for cells {'with' if t.rows[name].island else 'without'} a VDDL island")
+        order = ["island", "lower_left", "lower_right", "upper", "vddh", "vddh_low", "lower"]
+        for name in sorted(rows, key=order.index):
+            row = t.rows[name]
+            entries = rows[name]
+            fingers = []
+            gaps = {}
+            extra = 0
             for entry in entries:
-                name = entry.lstrip("-")
-                if name not in devices:
-                    raise ModelError(f"generator input places {name}, which the CDL does not have")
-                device = devices[name]
+                if entry.startswith("+"):
+                    extra += int(entry[1:])
+                    continue
+                device_name = entry.lstrip("-")
+                if device_name not in devices:
+                    raise ModelError(f"generator input places {device_name}, which the CDL does not have")
+                device = devices[device_name]
                 if device.kind != row.kind:
-                    raise ModelError(f"{name}: a {device.kind} in the {row.kind} row {row_name}")
+                    raise ModelError(f"{device_name}: a {device.kind} in the {row.kind} row {name}")
                 for index, finger in enumerate(fold(device, row, t)):
-                    self.given_flip[finger.name] = entry.startswith("-") != (index % 2 == 1)
-                    self.fingers.append(finger)
-                placed.append(name)
+                    finger.flip = entry.startswith("-") != (index % 2 == 1)
+                    if row.align == "bottom":
+                        finger.y0, finger.y1 = row.y0, row.y0 + finger.w
+                    else:
+                        finger.y0, finger.y1 = row.y1 - finger.w, row.y1
+                    gaps[finger.name] = extra
+                    extra = 0
+                    fingers.append(finger)
+                placed.append(device_name)
+            left, right = self.row_limits(row, fingers)
+            x = left + self.config.get("offsets", {}).get(name, 0) + t.cont_land
+            chain = []
+            for finger in fingers:
+                if chain:
+                    previous = chain[-1]
+                    if previous.right_net == finger.left_net and not gaps[finger.name]:
+                        x = previous.xr
+                    else:
+                        self.chains.append(chain)
+                        chain = []
+                        x = previous.xr + 2 * t.cont_land + r.nm("Act.b") + gaps[finger.name]
+                else:
+                    x += gaps[finger.name]
+                finger.xl = x
+                chain.append(finger)
+                self.fingers.append(finger)
+            if chain:
+                self.chains.append(chain)
+                if chain[-1].xr + t.cont_land > right:
+                    raise ModelError(f"{self.circuit.name}: does it fit in {self.config['width_sites']} sites? "
+                                     f"the placement answers no: row {name} reaches {chain[-1].xr + t.cont_land} nm, "
+                                     f"past its limit of {right} nm")
+            if name == "island":
+                self.island_right = (chain[-1].xr if chain else self.tie_x) + t.cont_land + r.nm("NW.c")
+                self.vddh_left = self.island_right + r.nm("NW.b1")
         for name in devices:
             if name not in placed:
                 raise ModelError(f"generator input gives no row for {name}")
         if len(placed) != len(set(placed)):
             raise ModelError("generator input places a device twice")
-        for name in ("VSS", "VDD"):
-            self.net(name)
-        for finger in self.fingers:
-            for name in (finger.gate, finger.source, finger.drain):
-                self.net(name)
+        if self.island:
+            if "island" not in rows:
+                raise ModelError("a cell with a VDDL island needs an island row")
+            self.rect("Activ", "", self.vddh_left + r.nm("NW.e"), BIG, *t.vddh_tap, owner="vddh_tap")
+        self.check_actives()
 
-        self.strips = []
-        self.pads = []
-        self.place()
-        self.known = self.placement_values()
-        self.route()
-        self.separate()
-        self.access()
-
-    # placement
-    def place(self):
+    def check_actives(self):
+        """Fingers of different chains keep Act.b, which the placement alone decides."""
         t = self.template
-        self.start = {}
-        self.flip = {}
-        self.left_net = {}
-        self.right_net = {}
-        gap = self.break_columns()
-        for row_name in t.rows:
-            members = [f for f in self.fingers if f.row == row_name]
-            if not members:
-                continue
-            first, last = self.row_limits(t.rows[row_name])
-            offset = self.config.get("offsets", {}).get(row_name, 0)
-            order = {}
-            for position, f in enumerate(members):
-                s = z3.Int(f"s_{f.name}")
-                flip = z3.Bool(f"flip_{f.name}")
-                order[f.name] = z3.Int(f"order_{f.name}")
-                self.start[f.name] = s
-                self.flip[f.name] = flip
-                source, drain = self.net(f.source), self.net(f.drain)
-                self.left_net[f.name] = z3.If(flip, drain, source)
-                self.right_net[f.name] = z3.If(flip, source, drain)
-                self.add(order[f.name] >= 0, order[f.name] < len(members))
-                self.add(order[f.name] == position, flip == self.given_flip[f.name])
-                self.add(z3.Implies(order[f.name] == 0, s == first + offset))
-                self.add(s + f.span <= last)
-            self.add(z3.Distinct(*order.values()))
-            for a in members:
-                for b in members:
-                    if a is b:
-                        continue
-                    shared = self.right_net[a.name] == self.left_net[b.name]
-                    step = z3.If(shared, 0, gap)
-                    self.add(z3.Implies(order[b.name] == order[a.name] + 1,
-                                        self.start[b.name] == self.start[a.name] + a.span + step))
-            self.add_actives(members)
+        space = self.rules.nm("Act.b")
+        boxes = []
+        for index, chain in enumerate(self.chains):
+            low = min(f.y0 if f.w >= 2 * t.cont_land or t.rows[f.row].align == "bottom" else f.y1 - 2 * t.cont_land
+                      for f in chain)
+            high = max(f.y1 if f.w >= 2 * t.cont_land or t.rows[f.row].align == "top" else f.y0 + 2 * t.cont_land
+                       for f in chain)
+            boxes.append((chain[0].xl - t.cont_land, chain[-1].xr + t.cont_land, low, high, chain[0].name))
+        for i, a in enumerate(boxes):
+            for b in boxes[i + 1:]:
+                if not (a[1] + space <= b[0] or b[1] + space <= a[0] or a[3] + space <= b[2] or b[3] + space <= a[2]):
+                    raise ModelError(f"the actives of {a[4]} and {b[4]} are nearer than Act.b")
 
-    def landing(self, f):
-        """Height of active that a contact column needs: the finger's W, or a contact with Cnt.c."""
-        t = self.template
-        return max(f.w, t.cont + 2 * self.rules.nm("Cnt.c"))
-
-    def contacts(self, f):
-        """Centres (y) of the contacts of one S/D column of a finger."""
+    def row_limits(self, row, fingers):
+        """Left and right active edges that a row may use."""
         t = self.template
         r = self.rules
-        row = t.rows[f.row]
-        height = self.landing(f)
-        pitch = t.cont + r.nm("Cnt.b")
-        count = max(1, (height - 2 * r.nm("Cnt.c") - t.cont) // pitch + 1)
-        first = row.y0 + height // 2 - (count - 1) * pitch // 2
-        return [first + index * pitch for index in range(count)]
+        if row.kind == "nmos":
+            low = min((f.y0 for f in fingers), default=row.y0)
+            high = max((f.y1 for f in fingers), default=row.y1)
+            side = t.nmos_side(low, high)
+        else:
+            side = max(r.nm("Act.b") // 2, r.nm("pSD.c") - t.psd_side)
+        left, right = side, self.width - side
+        if row.name == "lower_left":
+            right = self.island_left - r.nm("NW.d")
+        elif row.name == "island":
+            left = self.tie_x + t.cont_land + r.nm("pSD.d1") + r.nm("pSD.c")
+            right = self.width
+        elif row.name == "lower_right":
+            left = self.island_right + r.nm("NW.d")
+        elif row.name == "upper":
+            right = self.vddh_left - r.nm("NW.d")
+        elif row.kind == "pmos" and self.island:
+            left = self.vddh_left + r.nm("NW.c")
+        return left, right
 
-    def add_actives(self, members):
+    def actives(self):
         t = self.template
-        half = t.cont // 2 + self.rules.nm("Cnt.c")
-        for f in members:
-            row = t.rows[f.row]
-            s = self.start[f.name]
-            self.shapes.append(Shape("Activ", 0, t.site * s - half, t.site * (s + f.span) + half,
-                                     row.y0, row.y0 + f.w, owner=f.name))
-            if self.landing(f) > f.w:
-                for column in (s, s + f.span):
-                    self.shapes.append(Shape("Activ", 0, t.site * column - half, t.site * column + half,
-                                             row.y0, row.y0 + self.landing(f), owner=f.name))
+        self.finger_chain = {}
+        for index, chain in enumerate(self.chains):
+            for f in chain:
+                self.finger_chain[f.name] = index
+                owner = f"chain_{index}"
+                self.rect("Activ", "", f.xl - t.cont_land, f.xr + t.cont_land, f.y0, f.y1, owner=owner)
+                if f.w < 2 * t.cont_land:
+                    for x in (f.xl, f.xr):
+                        y0 = f.y0 if t.rows[f.row].align == "bottom" else f.y1 - 2 * t.cont_land
+                        self.rect("Activ", "", x - t.cont_land, x + t.cont_land, y0, y0 + 2 * t.cont_land, owner=owner)
+        self.terminals = []
+        columns = []
+        for index, chain in enumerate(self.chains):
+            columns.append((index, chain[0].xl, chain[0].left_net, [chain[0]]))
+            for position, f in enumerate(chain):
+                beside = [f] + ([chain[position + 1]] if position + 1 < len(chain) else [])
+                columns.append((index, f.xr, f.right_net, beside))
+        uses = {}
+        for _index, _x, net, _beside in columns:
+            uses[net] = uses.get(net, 0) + 1
+        for net in {f.gate for f in self.fingers}:
+            uses[net] = uses.get(net, 0) + 1
+        keep = set(self.config["pins"]) | {"VSS", "VDD", "VDDL"}
+        for index, x, net, beside in columns:
+            # A node between two fingers that nothing else uses stays plain diffusion, as in a kit NAND.
+            if len(beside) == 2 and uses[net] == 1 and net not in keep:
+                continue
+            align = t.rows[beside[0].row].align
+            height = min(max(f.w, 2 * t.cont_land) for f in beside)
+            if align == "bottom":
+                y0, y1 = beside[0].y0, beside[0].y0 + height
+            else:
+                y0, y1 = beside[0].y1 - height, beside[0].y1
+            limit = self.config.get("contacts", {}).get(beside[0].row)
+            contacts = self.contact_rows(y0, y1, limit, align)
+            core = (contacts[0] - t.m1_cap, contacts[-1] + t.m1_cap)
+            term = Terminal("sd", net, x, core, f"sd_{index}_{x}", (x, x))
+            term.contacts = contacts
+            self.terminals.append(term)
+        if self.island:
+            self.terminals.append(self.tie())
+
+    # gates: each device's fingers in a row share a poly bar and one contact
+    def gates(self):
+        t = self.template
+        r = self.rules
+        groups = {}
+        for f in self.fingers:
+            groups.setdefault((f.device, f.row), []).append(f)
+        self.groups = []
+        for (device, row_name), members in groups.items():
+            members.sort(key=lambda f: f.gx)
+            name = device if len([k for k in groups if k[0] == device]) == 1 else f"{device}_{row_name}"
+            net = members[0].gate
+            reach = self.config.get("pad_reach", 2 * t.site)
+            low, high = members[0].gx - reach, members[-1].gx + reach
+            x = grid_int(f"pad_x_{name}")
+            y = grid_int(f"pad_y_{name}")
+            self.add(x >= max(low, t.poly_pad_half), x <= min(high, self.width - t.poly_pad_half),
+                     y >= t.tap_half + r.nm("Gat.d") + t.poly_pad_half,
+                     y <= t.height - t.poly_pad_half - r.nm("Cnt.b"))
+            active_low = min(f.y0 if f.w >= 2 * t.cont_land or t.rows[f.row].align == "bottom"
+                             else f.y1 - 2 * t.cont_land for f in members)
+            active_high = max(f.y1 if f.w >= 2 * t.cont_land or t.rows[f.row].align == "top"
+                              else f.y0 + 2 * t.cont_land for f in members)
+            below = y < active_low
+            self.add(z3.Or(y <= active_low - t.poly_pad_half - r.nm("Gat.d"),
+                           y >= active_high + t.poly_pad_half + r.nm("Gat.d")))
+            bounds = (low - t.poly_pad_half, high + t.poly_pad_half)
+            owner = f"gate_{name}"
+            cap = r.nm("Gat.c")
+            half = t.poly_bar_half
+            for f in members:
+                y0 = z3.If(below, y - half, f.y0 - cap)
+                y1 = z3.If(below, f.y1 + cap, y + half)
+                self.rect("GatPoly", net, f.gx - f.l // 2, f.gx + f.l - f.l // 2, y0, y1, owner=owner,
+                          bounds=(f.gx - f.l, f.gx + f.l))
+            first, last = members[0], members[-1]
+            self.rect("GatPoly", net, smaller(first.gx - first.l // 2, x - half), larger(last.gx + last.l - last.l // 2, x + half),
+                      y - half, y + half, owner=owner, bounds=bounds)
+            pad = t.poly_pad_half
+            self.rect("GatPoly", net, x - pad, x + pad, y - pad, y + pad, owner=owner, bounds=bounds)
+            contact = self.rect("Cont", net, x - t.cont // 2, x + t.cont // 2, y - t.cont // 2, y + t.cont // 2,
+                                owner=owner, bounds=bounds)
+            self.pad_contacts.append(contact)
+            core = (y - t.m1_cap, y + t.m1_cap)
+            term = Terminal("gate", net, x, core, owner, bounds)
+            term.chain = self.finger_chain[first.name]
+            term.group = members
+            self.terminals.append(term)
+            self.groups.append((name, members, x, y))
 
     # routing
-    def groups(self):
-        """Fingers of one device in one row share a poly strap and a single gate contact."""
-        found = {}
-        for f in self.fingers:
-            found.setdefault((f.device, f.row), []).append(f)
-        return list(found.values())
-
-    def terminals(self):
-        found = []
-        for f in self.fingers:
-            s = self.start[f.name]
-            found.append(dict(kind="sd", finger=f, column=s, candidates=[f.source, f.drain],
-                              net=self.left_net[f.name], side="left"))
-            found.append(dict(kind="sd", finger=f, column=s + f.span, candidates=[f.source, f.drain],
-                              net=self.right_net[f.name], side="right"))
-        for group in self.groups():
-            f = group[0]
-            column = z3.Int(f"gate_{f.device}")
-            self.add(z3.Or([column == self.start[g.name] + g.span // 2 for g in group]))
-            found.append(dict(kind="gate", finger=f, group=group, column=column, candidates=[f.gate],
-                              net=self.net(f.gate), side="gate"))
-        if self.config.get("island"):
-            found.append(dict(kind="tie", finger=None, column=self.stripe_column, candidates=["VDDL"],
-                              net=self.net("VDDL"), side="tie"))
-        return found
-
     def route(self):
         t = self.template
-        tracks = t.usable_tracks()
-        self.terms = self.terminals()
-        self.trunk = {}
-        self.trunk_used = {}
-        self.links = {}
-        names = []
-        for term in self.terms:
-            for name in term["candidates"]:
-                if name not in names:
-                    names.append(name)
-        for name in names:
-            for part in (0, 1):
-                key = (name, part)
-                track = z3.Int(f"track_{name}_{part}")
-                low = z3.Int(f"lo_{name}_{part}")
-                high = z3.Int(f"hi_{name}_{part}")
-                if part == 0 and name not in self.rail_nets:
-                    used = z3.BoolVal(True)
+        nets = {}
+        for term in self.terminals:
+            nets.setdefault(term.net, []).append(term)
+        pins = self.config["pins"]
+        for pin in pins:
+            if pin not in nets:
+                raise ModelError(f"pin {pin} is not a net of the cell")
+        trunks_of = self.config.get("trunks", {})
+        self.trunks = {}
+        self.rail = {"VSS": 0, "VDD": t.height}
+        for net, terms in sorted(nets.items()):
+            foot = net == "VDDL" and bool(self.island)
+            rail = net in self.rail or foot
+            count = trunks_of.get(net, 1 if rail else 2)
+            if not rail and len(terms) == 1 and net not in pins:
+                self.lone(terms[0])
+                continue
+            trunks = []
+            if foot:
+                # The VDDL foot is this net's rail, on Metal2, and the tie reaches it through the stripe.
+                trunks.append(dict(y=0, lo=self.foot[0], hi=self.foot[1], used=z3.BoolVal(True), rail="foot"))
+            elif rail:
+                trunks.append(dict(y=self.rail[net], lo=-BIG, hi=BIG, used=z3.BoolVal(True), rail=True))
+            for index in range(count):
+                key = f"{net}_{index}"
+                if not rail and index == 0 and net in pins:
+                    track = z3.Int(f"track_{key}")
+                    self.add(z3.Or([track == k for k in t.pin_tracks()]))
+                    y = t.track_y * track
                 else:
-                    used = z3.Bool(f"used_{name}_{part}")
-                self.add(z3.Or([track == k for k in tracks]), low >= 1, high <= self.columns, high >= low)
-                self.trunk[key] = (track, low, high)
-                self.trunk_used[key] = used
-                y = track * t.track_y
-                self.shapes.append(Shape("M1", self.net(name), low * t.site - t.m1_end, high * t.site + t.m1_end,
-                                         y - t.m1_trunk_half, y + t.m1_trunk_half, present=used,
-                                         owner=f"trunk_{name}_{part}"))
-            self.link(name)
-        single = {key: [] for key in self.trunk}
-        grounded = {name: [] for name in self.rail_nets}
-        for index, term in enumerate(self.terms):
-            f = term["finger"]
-            column = term["column"]
-            x = column * t.site
-            direct = z3.Bool(f"direct_{index}")
-            via = z3.Int(f"via_{index}")
-            reach = self.pad_tracks(term["group"]) if term["kind"] == "gate" else tracks
-            where = f.name if f else "tie"
-            self.add(z3.Or([via == k for k in reach]))
-            reached = []
-            pad_track = None
-            for name in term["candidates"]:
-                member = term["net"] == self.net(name)
-                second = z3.Bool(f"second_{index}_{name}")
-                track = z3.If(second, self.trunk[(name, 1)][0], self.trunk[(name, 0)][0])
-                low = z3.If(second, self.trunk[(name, 1)][1], self.trunk[(name, 0)][1])
-                high = z3.If(second, self.trunk[(name, 1)][2], self.trunk[(name, 0)][2])
-                used = z3.If(second, self.trunk_used[(name, 1)], self.trunk_used[(name, 0)])
-                if name in self.rail_nets:
-                    if term["kind"] != "sd":
-                        raise ModelError(f"{where}: a gate on the supply {name}")
-                    ext = z3.Bool(f"ext_{index}_{name}")
-                    joins = z3.Bool(f"joins_{index}_{name}")
-                    self.add(z3.Implies(member, z3.Or(ext, joins)))
-                    grounded[name].append(z3.And(member, ext, joins))
-                else:
-                    ext = None
-                    joins = member
-                self.add(z3.Implies(joins, z3.And(used, low <= column, column <= high)))
-                if term["kind"] == "gate":
-                    self.add(z3.Implies(z3.And(joins, direct), z3.Or([track == k for k in reach])))
-                    pad_track = z3.If(direct, track, via)
-                self.add(z3.Implies(z3.And(joins, z3.Not(direct)), via != track))
-                for part in (0, 1):
-                    chosen = second if part else z3.Not(second)
-                    single[(name, part)].append(z3.And(joins, chosen, direct, column == self.trunk[(name, part)][1]))
-                bottom = z3.If(via < track, via, track) * t.track_y - t.m2_end
-                top = z3.If(via < track, track, via) * t.track_y + t.m2_end
-                self.shapes.append(Shape("M2", self.net(name), x - t.m2_half, x + t.m2_half, bottom, top,
-                                         present=z3.And(member, joins, z3.Not(direct)), owner=f"drop_{index}"))
-                reached.append((z3.And(member, joins), z3.If(direct, track, via), name,
-                                z3.And(member, ext) if ext is not None else None))
-            if term["kind"] == "gate":
-                y = pad_track * t.track_y
-                self.shapes.append(Shape("M1", term["net"], x - t.m1_pad_half_x, x + t.m1_pad_half_x,
-                                         y - t.m1_pad_half_y, y + t.m1_pad_half_y, owner=f"pad_{f.device}"))
-                self.add_gate_poly(term["group"], column, pad_track)
-                self.pads.append((index, term, pad_track))
-            elif term["kind"] == "sd":
-                self.add_strip(term, index, reached)
+                    y = grid_int(f"y_{key}")
+                    self.add(y >= t.trunk_low, y <= t.trunk_high)
+                lo, hi = grid_int(f"lo_{key}"), grid_int(f"hi_{key}")
+                used = z3.BoolVal(True) if (index == 0 and not rail) else z3.Bool(f"used_{key}")
+                self.add(lo >= 0, hi <= self.width, z3.Implies(used, hi - lo >= t.m1_length_min))
+                self.rect("M1", net, lo, hi, y - t.trunk_half, y + t.trunk_half, used, f"trunk_{key}")
+                trunks.append(dict(y=y, lo=lo, hi=hi, used=used, rail=False, key=key))
+            for index in range(1, len(trunks)):
+                if not trunks[index]["rail"]:
+                    self.link(net, trunks, index)
+            for position, term in enumerate(terms):
+                if term.kind == "tie":
+                    self.lone(term)
+                    continue
+                self.attach(term, trunks, f"{net}_{position}")
+            self.trunks[net] = trunks
+
+    def lone(self, term):
+        """A strip that joins no trunk, long enough for M1.d on its own."""
+        t = self.template
+        term.bottom, term.top = term.core
+        if term.core[1] - term.core[0] < t.strip_length_min:
+            middle = (term.core[0] + term.core[1]) // 2
+            term.bottom = middle - t.strip_length_min // 2 // GRID * GRID
+            term.top = term.bottom + t.strip_length_min
+        self.strip(term)
+
+    def strip(self, term):
+        t = self.template
+        self.rect("M1", term.net, term.x - t.m1_half, term.x + t.m1_half, term.bottom, term.top, owner=term.owner,
+                  bounds=(term.bounds[0] - t.m1_half, term.bounds[1] + t.m1_half))
+
+    def link(self, net, trunks, index):
+        """A later trunk joins an earlier one by a Metal1 jog or a Metal2 link with two vias."""
+        t = self.template
+        trunk = trunks[index]
+        key = trunk["key"]
+        parent = z3.Int(f"parent_{key}")
+        self.add(parent >= 0, parent < index)
+        x = grid_int(f"link_x_{key}")
+        jog = z3.Bool(f"jog_{key}")
+        self.add(x >= t.m2_edge + t.via_m2_half[0], x <= self.width - t.m2_edge - t.via_m2_half[0])
+        parent_y = z3.IntVal(0)
+        on_foot = z3.BoolVal(False)
+        for choice in range(index):
+            other = trunks[choice]
+            chosen = z3.And(trunk["used"], parent == choice)
+            parent_y = z3.If(parent == choice, other["y"], parent_y)
+            self.add(z3.Implies(chosen, other["used"]))
+            if other["rail"] == "foot":
+                on_foot = parent == choice
+                self.add(z3.Implies(chosen, z3.And(z3.Not(jog), self.within_foot(x))))
+            elif not other["rail"]:
+                self.add(z3.Implies(chosen, z3.And(other["lo"] <= x - t.via_m1_half[1], x + t.via_m1_half[1] <= other["hi"])))
+        self.add(z3.Implies(trunk["used"], z3.And(trunk["lo"] <= x - t.via_m1_half[1], x + t.via_m1_half[1] <= trunk["hi"])))
+        low, high = smaller(trunk["y"], parent_y), larger(trunk["y"], parent_y)
+        self.rect("M1", net, x - t.m1_half, x + t.m1_half, low, high, z3.And(trunk["used"], jog), f"jog_{key}")
+        m2 = z3.And(trunk["used"], z3.Not(jog))
+        self.add(z3.Implies(m2, high - low >= t.via_space))
+        self.wire2(net, x, low, high, m2, f"link_{key}", (0, self.width), on_foot)
+
+    def within_foot(self, x):
+        half = self.template.via_m2_half[0]
+        return z3.And(self.foot[0] <= x - half, x + half <= self.foot[1])
+
+    def wire2(self, net, x, low, high, present, owner, bounds, on_foot=z3.BoolVal(False)):
+        """Metal2 between two vias, long enough for Mn.d, or from a via down into the VDDL foot."""
+        t = self.template
+        self.via_at(net, x, low, z3.And(present, z3.Not(on_foot)), owner, bounds)
+        self.via_at(net, x, high, present, owner, bounds)
+        end = t.via_m2_half[1]
+        bottom, top = grid_int(f"m2_lo_{owner}"), grid_int(f"m2_hi_{owner}")
+        self.add(z3.Implies(present, z3.And(top >= high + end, top - bottom >= t.m2_length_min)))
+        self.add(z3.Implies(z3.And(present, z3.Not(on_foot)), bottom <= low - end))
+        self.add(z3.Implies(z3.And(present, on_foot), bottom == 0))
+        half = t.via_m2_half[0]
+        shape = self.rect("M2", net, x - half, x + half, bottom, top, present, owner, (bounds[0] - half, bounds[1] + half))
+        shape.on_foot = on_foot
+
+    def attach(self, term, trunks, key):
+        """A terminal reaches one of its net's trunks by its own strip or by a Metal2 drop."""
+        t = self.template
+        choice = z3.Int(f"to_{key}")
+        drop = z3.Bool(f"drop_{key}")
+        self.add(choice >= 0, choice < len(trunks))
+        term.bottom, term.top = grid_int(f"bottom_{key}"), grid_int(f"top_{key}")
+        self.add(term.bottom <= term.core[0], term.top >= term.core[1],
+                 term.top - term.bottom >= t.strip_length_min)
+        via_y = grid_int(f"via_{key}")
+        trunk_y = z3.IntVal(0)
+        on_foot = z3.BoolVal(False)
+        for index, trunk in enumerate(trunks):
+            chosen = choice == index
+            trunk_y = z3.If(chosen, trunk["y"], trunk_y)
+            self.add(z3.Implies(chosen, trunk["used"]))
+            if trunk["rail"] == "foot":
+                on_foot = chosen
+                self.add(z3.Implies(chosen, z3.And(drop, self.within_foot(term.x))))
+            elif trunk["rail"]:
+                reach = z3.If(trunk["y"] == 0, term.bottom <= 0, term.top >= t.height)
+                self.add(z3.Implies(z3.And(chosen, z3.Not(drop)), reach))
             else:
-                self.add_tie_strip(term, reached)
-        for key, options in single.items():
-            track, low, high = self.trunk[key]
-            self.add(z3.Implies(z3.And(self.trunk_used[key], high == low), z3.Or(options)))
-        for name, options in grounded.items():
-            self.add(z3.Implies(self.trunk_used[(name, 0)], z3.Or(options) if options else False))
-            self.add(z3.Implies(self.trunk_used[(name, 1)], self.trunk_used[(name, 0)]))
-
-    def link(self, name):
-        """A second trunk of a net joins the first by a Metal2 link in a column that both span."""
-        t = self.template
-        first, second = self.trunk[(name, 0)], self.trunk[(name, 1)]
-        used = self.trunk_used[(name, 1)]
-        column = z3.Int(f"link_{name}")
-        self.add(z3.Implies(used, z3.And(first[1] <= column, column <= first[2],
-                                         second[1] <= column, column <= second[2], first[0] != second[0])))
-        low = z3.If(first[0] < second[0], first[0], second[0])
-        high = z3.If(first[0] < second[0], second[0], first[0])
-        x = column * t.site
-        self.shapes.append(Shape("M2", self.net(name), x - t.m2_half, x + t.m2_half,
-                                 low * t.track_y - t.m2_end, high * t.track_y + t.m2_end,
-                                 present=used, owner=f"link_{name}"))
-        self.links[name] = (column, used)
-
-    def strip_span(self, contacts, reached):
-        """Metal1 over the contacts, stretched to the track or rail that the terminal uses."""
-        t = self.template
-        r = self.rules
-        low = contacts[0] - t.cont // 2 - r.nm("M1.c1")
-        high = contacts[-1] + t.cont // 2 + r.nm("M1.c1")
-        bottom, top = low, high
-        for member, track, _name, _ext in reached:
-            y = track * t.track_y
-            bottom = z3.If(z3.And(member, y - t.via_pad_half < bottom), y - t.via_pad_half, bottom)
-            top = z3.If(z3.And(member, y + t.via_pad_half > top), y + t.via_pad_half, top)
-        return bottom, top
-
-    def add_strip(self, term, index, reached):
-        t = self.template
-        f = term["finger"]
-        x = term["column"] * t.site
-        bottom, top = self.strip_span(self.contacts(f), reached)
-        for _member, _track, name, ext in reached:
-            if ext is not None:
-                if self.rail_nets[name] == "bottom":
-                    bottom = z3.If(ext, -t.rail_half, bottom)
-                else:
-                    top = z3.If(ext, t.height + t.rail_half, top)
-        half = t.cont // 2
-        self.shapes.append(Shape("M1", term["net"], x - half, x + half, bottom, top, owner=f.name))
-        self.strips.append((index, term, bottom, top))
-
-    def add_tie_strip(self, term, reached):
-        t = self.template
-        y0, y1 = t.island_pmos
-        pitch = t.cont + self.rules.nm("Cnt.b")
-        count = (y1 - y0 - 2 * self.rules.nm("Cnt.c") - t.cont) // pitch + 1
-        first = (y0 + y1) // 2 - (count - 1) * pitch // 2
-        self.tie_contacts = [first + k * pitch for k in range(count)]
-        bottom, top = self.strip_span(self.tie_contacts, reached)
-        x = term["column"] * t.site
-        half = t.cont // 2
-        self.shapes.append(Shape("M1", term["net"], x - half, x + half, bottom, top, owner="tie"))
-        self.tie_strip = (bottom, top)
-
-    def strap_side(self, group):
-        row = self.template.rows[group[0].row]
-        below = [k for k in row.pad_tracks if k * self.template.track_y < row.y0]
-        return "below" if below else "above"
-
-    def pad_tracks(self, group):
-        t = self.template
-        row = t.rows[group[0].row]
-        if len(group) == 1:
-            return row.pad_tracks
-        below = self.strap_side(group) == "below"
-        return tuple(k for k in row.pad_tracks if (k * t.track_y < row.y0) == below)
-
-    def add_gate_poly(self, group, column, pad_track):
-        t = self.template
-        r = self.rules
-        f = group[0]
-        row = t.rows[f.row]
-        net = self.net(f.gate)
-        endcap = r.nm("Gat.c")
-        below = self.strap_side(group) == "below"
-        if len(group) > 1:
-            if below:
-                top = row.y0 - r.nm("Gat.d")
-                strap = (top - r.nm("Gat.a"), top)
-            else:
-                bottom = row.y0 + max(self.landing(g) for g in group) + r.nm("Gat.d")
-                strap = (bottom, bottom + r.nm("Gat.a"))
-        for g in group:
-            centre = self.start[g.name] * t.site + g.span * t.site // 2
-            low, high = row.y0 - endcap, row.y0 + g.w + endcap
-            if len(group) > 1:
-                low, high = (strap[0], high) if below else (low, strap[1])
-            self.shapes.append(Shape("GatPoly", net, centre - g.l // 2, centre + g.l - g.l // 2, low, high,
-                                     owner=g.name))
-        if len(group) > 1:
-            first = self.start[group[0].name] * t.site + group[0].span * t.site // 2 - group[0].l // 2
-            last = self.start[group[-1].name] * t.site + group[-1].span * t.site // 2 + group[-1].l // 2
-            self.shapes.append(Shape("GatPoly", net, first, last, *strap, owner=f"strap_{f.device}"))
-            near = strap[1] if below else strap[0]
-        else:
-            near = row.y0
-        x = column * t.site
-        pad_y = pad_track * t.track_y
-        half = t.poly_pad_half
-        bottom = z3.If(pad_y < row.y0, pad_y - half, near)
-        top = z3.If(pad_y < row.y0, near, pad_y + half)
-        owner = f.name if len(group) == 1 else f"pad_{f.device}"
-        self.shapes.append(Shape("GatPoly", net, x - half, x + half, bottom, top, owner=owner))
-
-    def placement_values(self):
-        """The packed columns, used only to skip pairs of shapes that can never meet."""
-        probe = z3.Solver()
-        probe.set("random_seed", self.config.get("seed", 1))
-        probe.set("rlimit", self.config["rlimit"])
-        probe.add(self.solver.assertions())
-        if probe.check() != z3.sat:
-            return {}
-        model = probe.model()
-        values = [(self.start[f.name], model.eval(self.start[f.name], model_completion=True)) for f in self.fingers]
-        values += [(self.flip[f.name], model.eval(self.flip[f.name], model_completion=True)) for f in self.fingers]
-        unique = z3.Solver()
-        unique.set("rlimit", self.config["rlimit"])
-        unique.add(self.solver.assertions())
-        unique.add(z3.Or([variable != value for variable, value in values]))
-        return dict(values) if unique.check() == z3.unsat else {}
-
-    def x_range(self, shape):
-        if not self.known:
-            return None
-        pairs = list(self.known.items())
-        low = z3.simplify(z3.substitute(shape.x0, *pairs)) if z3.is_expr(shape.x0) else shape.x0
-        high = z3.simplify(z3.substitute(shape.x1, *pairs)) if z3.is_expr(shape.x1) else shape.x1
-        if z3.is_expr(low):
-            low = low.as_long() if z3.is_int_value(low) else None
-        if z3.is_expr(high):
-            high = high.as_long() if z3.is_int_value(high) else None
-        return None if low is None or high is None else (low, high)
+                margin = z3.If(drop, t.via_m1_half[1], t.m1_half)
+                self.add(z3.Implies(chosen, z3.And(trunk["lo"] <= term.x - margin, term.x + margin <= trunk["hi"])))
+                self.add(z3.Implies(z3.And(chosen, z3.Not(drop)),
+                                    z3.And(term.bottom <= trunk["y"], trunk["y"] <= term.top)))
+        self.add(z3.Implies(drop, z3.And(term.bottom <= via_y, via_y <= term.top)))
+        self.add(z3.Implies(drop, z3.Or(via_y - trunk_y >= t.via_space, trunk_y - via_y >= t.via_space)))
+        vx, vy = t.via_m1_half
+        self.rect("M1", term.net, term.x - vx, term.x + vx, via_y - vy, via_y + vy, drop, f"{term.owner}_pad",
+                  (term.bounds[0] - vx, term.bounds[1] + vx))
+        low, high = smaller(via_y, trunk_y), larger(via_y, trunk_y)
+        self.wire2(term.net, term.x, low, high, drop, f"drop_{key}", term.bounds, on_foot)
+        term.trunk, term.drop, term.via_y = choice, drop, via_y
+        self.strip(term)
 
     # spacing between every pair of shapes
     def separate(self):
         r = self.rules
-        same_layer = {"M1": r.nm("M1.b"), "M2": r.nm("Mn.b"), "GatPoly": r.nm("Gat.b")}
-        ranges = [self.x_range(shape) for shape in self.shapes]
-        for i, a in enumerate(self.shapes):
-            for j in range(i + 1, len(self.shapes)):
-                b = self.shapes[j]
-                if a.owner and a.owner == b.owner:
-                    continue
-                if ranges[i] and ranges[j] and (ranges[i][1] + FAR <= ranges[j][0] or ranges[j][1] + FAR <= ranges[i][0]):
-                    continue
-                if a.layer == b.layer and a.layer in same_layer:
-                    self.keep_apart(a, b, same_layer[a.layer], allow_touch=True)
-                elif {a.layer, b.layer} == {"GatPoly", "Activ"}:
-                    poly, active = (a, b) if a.layer == "GatPoly" else (b, a)
-                    if poly.owner == active.owner:
+        t = self.template
+        spacing = {"M1": (r.nm("M1.b"), r.nm("M1.a")), "M2": (r.nm("Mn.b"), r.nm("Mn.a")),
+                   "GatPoly": (r.nm("Gat.b"), r.nm("Gat.a"))}
+        by_layer = {}
+        for shape in self.rects:
+            by_layer.setdefault(shape.layer, []).append(shape)
+        for layer, (space, width) in spacing.items():
+            shapes = by_layer.get(layer, [])
+            for i, a in enumerate(shapes):
+                for b in shapes[i + 1:]:
+                    if layer == "M2" and a.owner and a.owner == b.owner:
                         continue
-                    self.keep_apart(poly, active, r.nm("Gat.d"), allow_touch=False)
+                    if self.far(a, b, space):
+                        continue
+                    wide = space
+                    if layer == "M1" and (a.owner.startswith("rail") or b.owner.startswith("rail")):
+                        wide = r.nm("M1.e")
+                    self.keep_apart(a, b, wide, width if a.net == b.net and a.net else None)
+        actives = by_layer.get("Activ", [])
+        for poly in by_layer.get("GatPoly", []):
+            for active in actives:
+                if poly.owner.startswith("gate_") and self.own_chain(poly, active):
+                    continue
+                if not self.far(poly, active, r.nm("Gat.d")):
+                    self.keep_apart(poly, active, r.nm("Gat.d"), None)
+        contacts = by_layer.get("Cont", [])
+        for i, a in enumerate(contacts):
+            for b in contacts[i + 1:]:
+                if self.far(a, b, r.nm("Cnt.b")):
+                    continue
+                same = z3.And(a.x0 == b.x0, a.y0 == b.y0) if a.net == b.net else z3.BoolVal(False)
+                self.add(z3.Or(same, self.apart(a, b, r.nm("Cnt.b"))))
+        vias = self.vias
+        for i, a in enumerate(vias):
+            for b in vias[i + 1:]:
+                if a.net != b.net or (a.owner and a.owner == b.owner) or self.far(a, b, r.nm("V1.b")):
+                    continue
+                same = z3.And(a.x0 == b.x0, a.y0 == b.y0)
+                self.add(z3.Implies(z3.And(a.present, b.present), z3.Or(same, self.apart(a, b, r.nm("V1.b")))))
+        # Half a spacing from each side, so that any neighbour may abut. The plan keeps Metal2 a whole spacing in.
+        edges = {"M1": r.nm("M1.b") // 2, "GatPoly": r.nm("Gat.b") // 2, "M2": t.m2_edge}
+        for layer, edge in edges.items():
+            for shape in by_layer.get(layer, []):
+                if shape.owner.startswith("rail") or shape.owner == "foot":
+                    continue
+                edge = -(-edge // GRID) * GRID
+                self.add(z3.Implies(shape.present, z3.And(shape.x0 >= edge, shape.x1 <= self.width - edge)))
 
-    def keep_apart(self, a, b, space, allow_touch):
-        apart = z3.Or(a.x1 + space <= b.x0, b.x1 + space <= a.x0, a.y1 + space <= b.y0, b.y1 + space <= a.y0)
-        if allow_touch:
-            # Same-net shapes facing each other across a gap are bridged by the writer.
-            facing = z3.Or(z3.And(a.x0 <= b.x1, b.x0 <= a.x1), z3.And(a.y0 <= b.y1, b.y0 <= a.y1))
-            apart = z3.Or(apart, z3.And(a.net == b.net, facing))
-        constraint = z3.Implies(z3.And(a.present, b.present), apart)
-        constraint = z3.simplify(constraint)
+        # Metal2 stays half a spacing inside the rails' centre lines too, because the row above or below is a
+        # mirror image and its vias on a shared rail would merge with ours. Only the VDDL foot meets the edge.
+        low = -(-r.nm("Mn.b") // 2 // GRID) * GRID
+        for shape in by_layer.get("M2", []):
+            if shape.owner in ("foot", "stripe"):
+                continue
+            self.add(z3.Implies(z3.And(shape.present, z3.Not(shape.on_foot)), shape.y0 >= low),
+                     z3.Implies(shape.present, shape.y1 <= t.height - low))
+
+    def own_chain(self, poly, active):
+        name = poly.owner[len("gate_"):]
+        for group_name, members, _x, _y in self.groups:
+            if group_name == name:
+                return active.owner == f"chain_{self.finger_chain[members[0].name]}"
+        return False
+
+    @staticmethod
+    def far(a, b, space):
+        return a.bounds[1] + space + 10 <= b.bounds[0] or b.bounds[1] + space + 10 <= a.bounds[0]
+
+    @staticmethod
+    def apart(a, b, space):
+        return z3.Or(a.x1 + space <= b.x0, b.x1 + space <= a.x0, a.y1 + space <= b.y0, b.y1 + space <= a.y0)
+
+    def keep_apart(self, a, b, space, width):
+        apart = self.apart(a, b, space)
+        if width is not None:
+            # Same-net shapes may merge, but only across a full wire width, so that no neck or notch forms.
+            across_x = z3.And(a.x1 >= b.x0 + width, b.x1 >= a.x0 + width, a.y1 > b.y0, b.y1 > a.y0)
+            across_y = z3.And(a.y1 >= b.y0 + width, b.y1 >= a.y0 + width, a.x1 > b.x0, b.x1 > a.x0)
+            apart = z3.Or(apart, across_x, across_y)
+        constraint = z3.simplify(z3.Implies(z3.And(a.present, b.present), apart))
         if not z3.is_true(constraint):
             self.add(constraint)
 
-    # pin access on the track grid
+    # pin access on the track crossings
     def access(self):
         t = self.template
         r = self.rules
         self.access_points = {}
-        m2 = [s for s in self.shapes if s.layer == "M2"]
+        m2 = [s for s in self.rects if s.layer == "M2"]
+        mx, my = t.via_m2_half
         for pin in self.config["pins"]:
-            if (pin, 0) not in self.trunk:
-                raise ModelError(f"pin {pin} has no trunk")
-            track, low, high = self.trunk[(pin, 0)]
+            trunk = self.trunks[pin][0]
             points = []
-            for column in range(1, self.columns + 1):
+            for column in range(1, self.width // t.site):
                 x = column * t.site
-                y = track * t.track_y
-                pad = Shape("M2", -1, x - t.m2_half, x + t.m2_half, y - t.m2_end, y + t.m2_end)
-                clear = [z3.Implies(s.present, z3.Or(pad.x1 + r.nm("Mn.b") <= s.x0, s.x1 + r.nm("Mn.b") <= pad.x0,
-                                                     pad.y1 + r.nm("Mn.b") <= s.y0, s.y1 + r.nm("Mn.b") <= pad.y0))
-                         for s in m2]
-                points.append((column, z3.And(low <= column, column <= high, *clear)))
+                y = trunk["y"]
+                pad = Rect("M2", pin, x - mx, x + mx, y - my, y + my, bounds=(x - mx, x + mx))
+                clear = [z3.Implies(s.present, self.apart(pad, s, r.nm("Mn.b")))
+                         for s in m2 if not self.far(pad, s, r.nm("Mn.b"))]
+                reach = t.via_m1_half[1]
+                points.append((column, z3.And(trunk["lo"] <= x - reach, x + reach <= trunk["hi"], *clear)))
             self.access_points[pin] = points
             self.add(z3.Or([ok for _, ok in points]))
 
     def count(self, pin):
         return z3.Sum([z3.If(ok, 1, 0) for _, ok in self.access_points[pin]])
+
+    # the solved shapes, for the writer
+    def realise(self, model):
+        def value(expr):
+            if isinstance(expr, int):
+                return expr
+            return model.eval(expr, model_completion=True).as_long()
+
+        shapes = []
+        for s in self.rects:
+            if s.owner in FRAME:
+                continue
+            if s.present is not True and not z3.is_true(model.eval(s.present, model_completion=True)):
+                continue
+            x0, x1 = value(s.x0), value(s.x1)
+            shapes.append((s.layer, s.net, x0, value(s.y0), x1, value(s.y1), s.owner))
+        contacts = []
+        for term in self.terminals:
+            if term.kind == "sd":
+                contacts += [(term.x, y) for y in term.contacts]
+            elif term.kind == "tie":
+                contacts += [(term.x, y) for y in self.tie_contacts]
+        return shapes, contacts
 
 
 @dataclass

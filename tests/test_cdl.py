@@ -10,7 +10,7 @@ def test_reads_the_test_inverter():
     assert circuit.name == "test_inv"
     assert circuit.ports == ["A", "Y", "VDD", "VSS"]
     assert [(d.name, d.kind, d.w, d.l) for d in circuit.devices] == [
-        ("MN", "nmos", 740, 130), ("MP", "pmos", 900, 130)]
+        ("MN", "nmos", 740, 130), ("MP", "pmos", 1120, 130)]
 
 
 def test_reads_the_reference_shifter():

@@ -1,11 +1,15 @@
 import tomllib
 
 import pytest
+import z3
 
 from cellgen import cdl, model
 from cellgen.template import Template
 
 CASES = "tests/cases"
+
+# Each case, its committed width, and the width of the kit cell with the same devices.
+KIT_CASES = [("inverter", 3), ("nand2", 4), ("inverter4", 6)]
 
 
 @pytest.fixture(scope="module")
@@ -13,61 +17,94 @@ def template():
     return Template()
 
 
-def inverter(width=None, rlimit=None):
-    config = tomllib.load(open(f"{CASES}/inverter.toml", "rb"))
+def case(name, width=None, rlimit=None):
+    config = tomllib.load(open(f"{CASES}/{name}.toml", "rb"))
     if width is not None:
         config["width_sites"] = width
     if rlimit is not None:
         config["rlimit"] = rlimit
-    return cdl.read(f"{CASES}/inverter.cdl"), config
+    return cdl.read(f"{CASES}/{name}.cdl"), config
 
 
-def test_committed_width_solves(template):
-    circuit, config = inverter()
+@pytest.mark.parametrize("name, kit_sites", KIT_CASES)
+def test_committed_width_solves(template, name, kit_sites):
+    circuit, config = case(name)
     answer = model.solve(model.CellModel(circuit, config, template))
     assert answer.result == "sat"
     assert answer.rlimit_used <= config["rlimit"]
     assert all(len(points) >= 1 for points in answer.access.values())
+    assert config["width_sites"] <= kit_sites + 1
 
 
-def test_one_site_narrower_fails_with_the_question(template):
-    circuit, config = inverter()
+@pytest.mark.parametrize("name, kit_sites", KIT_CASES)
+def test_one_site_narrower_fails_with_the_question(template, name, kit_sites):
+    circuit, config = case(name)
     narrower = config["width_sites"] - 1
-    circuit, config = inverter(width=narrower)
-    with pytest.raises(model.ModelError, match=rf"test_inv: does it fit in {narrower} sites\? z3 answered unsat"):
+    circuit, config = case(name, width=narrower)
+    with pytest.raises(model.ModelError, match=rf"{circuit.name}: does it fit in {narrower} sites\?"):
         model.solve(model.CellModel(circuit, config, template))
 
 
 def test_exhausted_rlimit_fails(template):
-    circuit, config = inverter(rlimit=2000)
+    circuit, config = case("inverter", rlimit=2000)
     with pytest.raises(model.ModelError, match="answered unknown .* with rlimit 2000"):
         model.solve(model.CellModel(circuit, config, template))
 
 
+def test_staged_query_lists_pins_with_one_access_point(template):
+    circuit, config = case("inverter")
+    answer = model.solve(model.CellModel(circuit, config, template))
+    assert answer.misses == [pin for pin in config["pins"] if len(answer.access[pin]) < 2]
+
+
 def test_device_without_row_fails(template):
-    circuit, config = inverter()
-    config["rows"] = {"lower_right": ["MN"]}
+    circuit, config = case("inverter")
+    config["rows"] = {"lower": ["MN"]}
     with pytest.raises(model.ModelError, match="gives no row for MP"):
         model.CellModel(circuit, config, template)
 
 
 def test_device_in_a_row_of_the_other_kind_fails(template):
-    circuit, config = inverter()
-    config["rows"] = {"lower_right": ["MN", "MP"]}
+    circuit, config = case("inverter")
+    config["rows"] = {"lower": ["MN", "MP"]}
     with pytest.raises(model.ModelError, match="MP: a pmos in the nmos row"):
         model.CellModel(circuit, config, template)
 
 
-def test_wide_device_folds_into_equal_fingers(template):
+def test_row_past_its_limit_fails_before_solving(template):
+    circuit, config = case("inverter4", width=3)
+    with pytest.raises(model.ModelError, match=r"test_inv4: does it fit in 3 sites\? the placement answers no: row vddh"):
+        model.CellModel(circuit, config, template)
+
+
+def test_wide_device_folds_into_equal_fingers_at_the_contacted_pitch(template):
     device = cdl.Device("MN1", "NB", "A", "VSS", "VSS", "sg13_lv_nmos", 3600, 130)
-    fingers = model.fold(device, template.rows["lower_right"], template)
+    fingers = model.fold(device, template.rows["lower"], template)
     assert [f.w for f in fingers] == [900] * 4
-    assert all(f.span == 2 for f in fingers)
+    # Cnt.a plus Cnt.f on each side of a 0.13 um gate: sg13g2_inv_4 has 0.51 um
+    assert all(f.span == 510 for f in fingers)
 
 
 def test_narrow_long_device_leaves_room_for_its_contact_landing(template):
     device = cdl.Device("MP1", "NB", "N", "VDD", "VDD", "sg13_lv_pmos", 150, 2000)
     (finger,) = model.fold(device, template.rows["vddh"], template)
-    # L plus, on each side, half a contact landing (0.15 um) and Gat.d (0.07 um), on 0.48 um columns
-    assert finger.span * 480 >= 2000 + 2 * (150 + 70)
-    assert (finger.span - 1) * 480 < 2000 + 2 * (150 + 70)
+    # L plus, on each side, half a contact landing (0.15 um) and Gat.d (0.07 um)
+    assert finger.span == 2000 + 2 * (150 + 70)
+
+
+def trunks_stacked(template, gap):
+    """The inverter with a free Y trunk held gap nm above the A pin trunk, the two overlapping in x."""
+    circuit, config = case("inverter", width=4)
+    cell = model.CellModel(circuit, config, template)
+    pin, free = cell.trunks["A"][0], cell.trunks["Y"][1]
+    overlap = 2 * template.m1_half
+    cell.add(free["used"], free["y"] - pin["y"] == 2 * template.trunk_half + gap,
+             free["lo"] + overlap < pin["hi"], pin["lo"] + overlap < free["hi"])
+    cell.solver.set("rlimit", config["rlimit"])
+    return cell.solver.check()
+
+
+def test_metal1_spacing_holds_where_a_trunk_may_move(template):
+    space = template.rules.nm("M1.b")
+    assert trunks_stacked(template, space) == z3.sat
+    assert trunks_stacked(template, space - model.GRID) == z3.unsat

@@ -1,6 +1,6 @@
-* Inverter for the generator's tests, not a library cell
+* Inverter with the device widths of sg13g2_inv_1, for the generator's tests
 .SUBCKT test_inv A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MP Y A VDD VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
+MP Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 .ENDS

@@ -1,9 +1,9 @@
 # Generator input of the test inverter
-width_sites = 6
+width_sites = 3
 seed = 1
 rlimit = 20000000
 pins = ["A", "Y"]
 
 [rows]
-lower_right = ["MN"]
+lower = ["MN"]
 vddh = ["MP"]
