@@ -81,7 +81,7 @@ def draw(cell_model, answer):
         tap_left = 0
     else:
         d.box("NWell", vddh_left, t.nwell_bottom, width + t.nwell_side, t.nwell_top)
-        tap_left = vddh_left + r.nm("NW.e")
+        tap_left = cell_model.vddh_tap_left()
         d.box("Activ", tap_left, t.vddh_tap[0], width, t.vddh_tap[1])
         d.box("pSD", vddh_left + r.nm("NW.c") - r.nm("pSD.c"), t.pmos_psd[0], width + t.psd_side, t.pmos_psd[1])
     tap_y = (t.vddh_tap[0] + t.vddh_tap[1]) // 2

@@ -85,16 +85,17 @@ class Terminal:
     via_y: object = None
 
 
-def fold(device, row, template):
-    """Split a device into equal fingers that fit its row, on the 5 nm grid."""
+def fold(device, row, template, fingers=None):
+    """Split a device into equal fingers that fit its row, on the 5 nm grid, or into the count asked."""
     height = row.y1 - row.y0
-    count = max(1, ceil(device.w / height))
-    for count in range(count, count + 8):
+    count = fingers or max(1, ceil(device.w / height))
+    for count in range(count, count + (1 if fingers else 8)):
         width = device.w // count
         if width * count == device.w and width % GRID == 0 and width <= height:
             break
     else:
-        raise ModelError(f"{device.name}: W = {device.w} nm does not fold into equal fingers of {height} nm or less")
+        raise ModelError(f"{device.name}: W = {device.w} nm does not fold into "
+                         f"{f'{fingers} ' if fingers else ''}equal fingers of {height} nm or less on the {GRID} nm grid")
     r = template.rules
     span = device.l + 2 * r.nm("Cnt.f") + template.cont
     if width < 2 * template.cont_land:
@@ -247,7 +248,8 @@ class CellModel:
                 device = devices[device_name]
                 if device.kind != row.kind:
                     raise ModelError(f"{device_name}: a {device.kind} in the {row.kind} row {name}")
-                for index, finger in enumerate(fold(device, row, t)):
+                count = self.config.get("fingers", {}).get(device_name)
+                for index, finger in enumerate(fold(device, row, t, count)):
                     finger.flip = entry.startswith("-") != (index % 2 == 1)
                     if row.align == "bottom":
                         finger.y0, finger.y1 = row.y0, row.y0 + finger.w
@@ -291,8 +293,14 @@ class CellModel:
         if self.island:
             if "island" not in rows:
                 raise ModelError("a cell with a VDDL island needs an island row")
-            self.rect("Activ", "", self.vddh_left + r.nm("NW.e"), BIG, *t.vddh_tap, owner="vddh_tap")
+            self.rect("Activ", "", self.vddh_tap_left(), BIG, *t.vddh_tap, owner="vddh_tap")
         self.check_actives()
+
+    def vddh_tap_left(self):
+        """Start of the VDDH tap, half a site off the site grid, so that any neighbour's tap end keeps Act.b."""
+        t = self.template
+        left = self.vddh_left + self.rules.nm("NW.e")
+        return -(-(left - t.site // 2) // t.site) * t.site + t.site // 2
 
     def check_actives(self):
         """Fingers of different chains keep Act.b, which the placement alone decides."""
@@ -337,11 +345,22 @@ class CellModel:
     def actives(self):
         t = self.template
         self.finger_chain = {}
+        gap = self.rules.nm("Gat.d")
         for index, chain in enumerate(self.chains):
-            for f in chain:
+            for position, f in enumerate(chain):
                 self.finger_chain[f.name] = index
                 owner = f"chain_{index}"
-                self.rect("Activ", "", f.xl - t.cont_land, f.xr + t.cont_land, f.y0, f.y1, owner=owner)
+                left = chain[position - 1] if position else None
+                right = chain[position + 1] if position + 1 < len(chain) else None
+                # Where a finger is taller than its neighbour, its active keeps Gat.d from the neighbour's gate.
+                cuts = sorted({f.y0, f.y1} | {y for g in (left, right) if g for y in (g.y0, g.y1) if f.y0 < y < f.y1})
+                for y0, y1 in zip(cuts, cuts[1:]):
+                    x0, x1 = f.xl - t.cont_land, f.xr + t.cont_land
+                    if left and not (left.y0 <= y0 and y1 <= left.y1):
+                        x0 = max(x0, left.gx + left.l - left.l // 2 + gap)
+                    if right and not (right.y0 <= y0 and y1 <= right.y1):
+                        x1 = min(x1, right.gx - right.l // 2 - gap)
+                    self.rect("Activ", "", x0, x1, y0, y1, owner=owner)
                 if f.w < 2 * t.cont_land:
                     for x in (f.xl, f.xr):
                         y0 = f.y0 if t.rows[f.row].align == "bottom" else f.y1 - 2 * t.cont_land
@@ -370,7 +389,8 @@ class CellModel:
             else:
                 y0, y1 = beside[0].y1 - height, beside[0].y1
             limit = self.config.get("contacts", {}).get(beside[0].row)
-            contacts = self.contact_rows(y0, y1, limit, align)
+            side = self.config.get("contact_side", {}).get(beside[0].row, align)
+            contacts = self.contact_rows(y0, y1, limit, side)
             core = (contacts[0] - t.m1_cap, contacts[-1] + t.m1_cap)
             term = Terminal("sd", net, x, core, f"sd_{index}_{x}", (x, x))
             term.contacts = contacts
@@ -401,21 +421,32 @@ class CellModel:
                              else f.y1 - 2 * t.cont_land for f in members)
             active_high = max(f.y1 if f.w >= 2 * t.cont_land or t.rows[f.row].align == "top"
                               else f.y0 + 2 * t.cont_land for f in members)
-            below = y < active_low
-            self.add(z3.Or(y <= active_low - t.poly_pad_half - r.nm("Gat.d"),
-                           y >= active_high + t.poly_pad_half + r.nm("Gat.d")))
+            # The bar that joins the gates may run at another height than the contact, joined by a stub,
+            # so that it can pass between two rows where no contact fits.
+            half = t.poly_bar_half
+            bar = grid_int(f"bar_y_{name}")
+            gap = r.nm("Gat.d")
+            below = bar < active_low
+            self.add(z3.Or(bar <= active_low - half - gap, bar >= active_high + half + gap))
+            side = self.config.get("gate_side", {}).get(device)
+            if side is not None:
+                if side not in ("above", "below"):
+                    raise ModelError(f"{device}: gate_side is above or below, not {side}")
+                self.add(below if side == "below" else z3.Not(below))
+            self.add(z3.If(below, y <= active_low - t.poly_pad_half - gap, y >= active_high + t.poly_pad_half + gap))
             bounds = (low - t.poly_pad_half, high + t.poly_pad_half)
             owner = f"gate_{name}"
             cap = r.nm("Gat.c")
-            half = t.poly_bar_half
             for f in members:
-                y0 = z3.If(below, y - half, f.y0 - cap)
-                y1 = z3.If(below, f.y1 + cap, y + half)
+                y0 = z3.If(below, bar - half, f.y0 - cap)
+                y1 = z3.If(below, f.y1 + cap, bar + half)
                 self.rect("GatPoly", net, f.gx - f.l // 2, f.gx + f.l - f.l // 2, y0, y1, owner=owner,
                           bounds=(f.gx - f.l, f.gx + f.l))
             first, last = members[0], members[-1]
             self.rect("GatPoly", net, smaller(first.gx - first.l // 2, x - half), larger(last.gx + last.l - last.l // 2, x + half),
-                      y - half, y + half, owner=owner, bounds=bounds)
+                      bar - half, bar + half, owner=owner, bounds=bounds)
+            self.rect("GatPoly", net, x - half, x + half, smaller(bar, y) - half, larger(bar, y) + half,
+                      owner=owner, bounds=bounds)
             pad = t.poly_pad_half
             self.rect("GatPoly", net, x - pad, x + pad, y - pad, y + pad, owner=owner, bounds=bounds)
             contact = self.rect("Cont", net, x - t.cont // 2, x + t.cont // 2, y - t.cont // 2, y + t.cont // 2,
@@ -456,18 +487,22 @@ class CellModel:
                 trunks.append(dict(y=self.rail[net], lo=-BIG, hi=BIG, used=z3.BoolVal(True), rail=True))
             for index in range(count):
                 key = f"{net}_{index}"
+                # A trunk that carries no via may be M1.a wide instead of a via pad's width.
+                wide = z3.Bool(f"wide_{key}")
+                half = z3.If(wide, t.trunk_half, t.m1_half)
+                slack = t.trunk_half - t.m1_half
                 if not rail and index == 0 and net in pins:
                     track = z3.Int(f"track_{key}")
-                    self.add(z3.Or([track == k for k in t.pin_tracks()]))
+                    self.add(z3.Or([track == k for k in t.pin_tracks()]), wide)
                     y = t.track_y * track
                 else:
                     y = grid_int(f"y_{key}")
-                    self.add(y >= t.trunk_low, y <= t.trunk_high)
+                    self.add(y >= t.trunk_low - z3.If(wide, 0, slack), y <= t.trunk_high + z3.If(wide, 0, slack))
                 lo, hi = grid_int(f"lo_{key}"), grid_int(f"hi_{key}")
                 used = z3.BoolVal(True) if (index == 0 and not rail) else z3.Bool(f"used_{key}")
-                self.add(lo >= 0, hi <= self.width, z3.Implies(used, hi - lo >= t.m1_length_min))
-                self.rect("M1", net, lo, hi, y - t.trunk_half, y + t.trunk_half, used, f"trunk_{key}")
-                trunks.append(dict(y=y, lo=lo, hi=hi, used=used, rail=False, key=key))
+                self.add(lo >= 0, hi <= self.width, z3.Implies(used, hi - lo >= z3.If(wide, t.m1_length_min, t.strip_length_min)))
+                self.rect("M1", net, lo, hi, y - half, y + half, used, f"trunk_{key}")
+                trunks.append(dict(y=y, lo=lo, hi=hi, used=used, rail=False, key=key, wide=wide))
             for index in range(1, len(trunks)):
                 if not trunks[index]["rail"]:
                     self.link(net, trunks, index)
@@ -515,10 +550,12 @@ class CellModel:
                 self.add(z3.Implies(chosen, z3.And(z3.Not(jog), self.within_foot(x))))
             elif not other["rail"]:
                 self.add(z3.Implies(chosen, z3.And(other["lo"] <= x - t.via_m1_half[1], x + t.via_m1_half[1] <= other["hi"])))
+                self.add(z3.Implies(z3.And(chosen, z3.Not(jog)), other["wide"]))
         self.add(z3.Implies(trunk["used"], z3.And(trunk["lo"] <= x - t.via_m1_half[1], x + t.via_m1_half[1] <= trunk["hi"])))
         low, high = smaller(trunk["y"], parent_y), larger(trunk["y"], parent_y)
         self.rect("M1", net, x - t.m1_half, x + t.m1_half, low, high, z3.And(trunk["used"], jog), f"jog_{key}")
         m2 = z3.And(trunk["used"], z3.Not(jog))
+        self.add(z3.Implies(m2, trunk["wide"]))
         self.add(z3.Implies(m2, high - low >= t.via_space))
         self.wire2(net, x, low, high, m2, f"link_{key}", (0, self.width), on_foot)
 
@@ -547,8 +584,9 @@ class CellModel:
         drop = z3.Bool(f"drop_{key}")
         self.add(choice >= 0, choice < len(trunks))
         term.bottom, term.top = grid_int(f"bottom_{key}"), grid_int(f"top_{key}")
+        # A strip that joins a trunk or a rail shares its area. One that only drops to Metal2 needs M1.d alone.
         self.add(term.bottom <= term.core[0], term.top >= term.core[1],
-                 term.top - term.bottom >= t.strip_length_min)
+                 z3.Implies(drop, term.top - term.bottom >= t.strip_length_min))
         via_y = grid_int(f"via_{key}")
         trunk_y = z3.IntVal(0)
         on_foot = z3.BoolVal(False)
@@ -563,6 +601,7 @@ class CellModel:
                 reach = z3.If(trunk["y"] == 0, term.bottom <= 0, term.top >= t.height)
                 self.add(z3.Implies(z3.And(chosen, z3.Not(drop)), reach))
             else:
+                self.add(z3.Implies(z3.And(chosen, drop), trunk["wide"]))
                 margin = z3.If(drop, t.via_m1_half[1], t.m1_half)
                 self.add(z3.Implies(chosen, z3.And(trunk["lo"] <= term.x - margin, term.x + margin <= trunk["hi"])))
                 self.add(z3.Implies(z3.And(chosen, z3.Not(drop)),
@@ -628,14 +667,14 @@ class CellModel:
                 edge = -(-edge // GRID) * GRID
                 self.add(z3.Implies(shape.present, z3.And(shape.x0 >= edge, shape.x1 <= self.width - edge)))
 
-        # Metal2 stays half a spacing inside the rails' centre lines too, because the row above or below is a
-        # mirror image and its vias on a shared rail would merge with ours. Only the VDDL foot meets the edge.
-        low = -(-r.nm("Mn.b") // 2 // GRID) * GRID
+        # Metal2 keeps half a spacing inside the top edge, where the mirrored row's Metal2 does the same, and a
+        # whole spacing inside the bottom edge, which the VDDL foot of the row below may reach anywhere.
+        half = -(-r.nm("Mn.b") // 2 // GRID) * GRID
         for shape in by_layer.get("M2", []):
             if shape.owner in ("foot", "stripe"):
                 continue
-            self.add(z3.Implies(z3.And(shape.present, z3.Not(shape.on_foot)), shape.y0 >= low),
-                     z3.Implies(shape.present, shape.y1 <= t.height - low))
+            self.add(z3.Implies(z3.And(shape.present, z3.Not(shape.on_foot)), shape.y0 >= r.nm("Mn.b")),
+                     z3.Implies(shape.present, shape.y1 <= t.height - half))
 
     def own_chain(self, poly, active):
         name = poly.owner[len("gate_"):]

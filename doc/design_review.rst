@@ -3,7 +3,7 @@ Design review
 
 Three reviewers read the plan, *channelbridge architecture*, before any design work, and reported only faults that they could show with a failing case. Their merged findings, R1 to R10, are in *Design review of the architecture*, and the plan was fixed before the first cell was drawn. This table is the project's copy. For each finding it names the test or run in this repository that covers it, and the part of the work that brings that test where it does not exist yet.
 
-The parts are the generator issue (the generator, chb_lsup_dcvs_1 and its sign-off configuration), the characterisation issue (Liberty and the benches), the reference row block issue (``block/refrow``), and the later cells. At the time of writing, no layout has been built, so none of the checks named below has run on one. The sign-off configuration ``signoff/chb_ref.toml`` and the ``Makefile`` are in place, so the drawn checks run as soon as the generator writes the cell and its LEF is committed.
+The parts are the generator issue (the generator, chb_lsup_dcvs_1 and its sign-off configuration), the characterisation issue (Liberty and the benches), the reference row block issue (``block/refrow``), and the later cells. chb_lsup_dcvs_1 is now generated, and ``signoff run signoff/chb_ref.toml`` runs the drawn checks on it (drc, abutment, lvs, pex, lef, original, rebuilt and the dropped-constraint fault). Liberty, the benches and the block are not built yet, so the checks that need them stay on the pending list.
 
 Findings of the first review
 ----------------------------
@@ -21,7 +21,7 @@ Findings of the first review
      - A shifter abutting its own mirror image across the VSS rail has its VDDL island 0.80 um from the other one. The deck sees two nets and flags NW.b1, and no single-row island can move far enough while still holding a PMOS.
      - high
      - The VDDL foot, a Metal2 strip along the VSS edge that joins facing islands into one net, with its ends on the site pattern that the plan fixes.
-     - signoff's abutment check on chb_lsup_dcvs_1, which stacks the cell on itself across both rails. It is configured in ``signoff/chb_ref.toml`` and runs once the generator issue builds the cell.
+     - signoff's abutment check on chb_lsup_dcvs_1, which stacks the cell on itself across both rails, configured in ``signoff/chb_ref.toml``.
    * - R2
      - Some kit cells, sg13g2_dlhq_1 among them, reach further past their sides with NWell than the typical kit cell. An island placed for the typical overhang fails NW.b1 beside them, and signoff's default neighbours would not show it.
      - high
@@ -36,12 +36,12 @@ Findings of the first review
      - Asking z3 for the minimum width under a resource limit returned unknown on a model that was sat at a fixed width, so a build that fails on unknown would fail cells that have a layout.
      - high
      - The build asks one decision question at the width committed in the cell's generator input. The width search is a design-time step whose result is committed.
-     - A generator test that each committed width solves sat within its rlimit, and ``make widths`` (generator issue). The ``Makefile`` target exists.
+     - Generator tests that each test case's committed width solves sat within its rlimit and one site less does not, and ``make widths``. The DCVS's committed width is solved by every build.
    * - R5
      - With the DRC loop inside the build, the planted dropped-constraint fault stops its own build, which signoff counts as no catch, so the faults check fails on a correct library.
      - medium
      - ``make drc`` is a target of its own, and neither ``make`` nor a fault's build calls it.
-     - The ``Makefile`` keeps ``drc`` out of ``all``. The dropped-constraint ``[[fault]]`` entry shows it (generator issue).
+     - The ``Makefile`` keeps ``drc`` out of ``all``, and the dropped-constraint ``[[fault]]`` entry of ``signoff/chb_ref.toml`` rebuilds the cell with ``make`` alone.
    * - R6
      - A VDDL gate drives a shifter's input with edges far slower than the kit's slew index, so OpenSTA would extrapolate well past its tables, and signoff's arcs check samples grid points only.
      - medium
@@ -106,7 +106,7 @@ A second reading of the plan against the specification found four cases (S1 to S
      - The first model put every contact column on the 0.48 um grid, kept Metal1 trunks straight and left the band over the island empty. chb_lsup_dcvs_1 needed 48 sites, and a plain inverter 6 sites against 4 for sg13g2_inv_1.
      - high
      - Contacts and gates on the manufacturing grid at the rules' pitch, pins alone on the tracks, NMOS over the island and Metal1 jogs, with under 30 sites as the estimate for the DCVS.
-     - The committed widths and their generator tests, and the datasheets' comparison with the kit (generator issue).
+     - The committed widths and their generator tests (*Cell generator*), and the datasheets' comparison with the kit, which comes with the characterisation issue.
    * - S6
      - ``[limits]`` cannot narrow a specification row, and the locked hysteresis window alone does not catch a doubled feedback width, which moves a subthreshold threshold by about 25 mV.
      - high

@@ -1,65 +1,129 @@
 Cell generator
 ==============
 
-``cellgen`` turns a cell's hand-written CDL and its generator input into a
-layout in the kit's CoreSite row. The rule table, the kit neighbour envelope,
-the row template, the CDL reader and the z3 model are written. The GDS
-writer, the LEF writer, the DRC loop (``make drc``) and the width search
-(``make widths``) are not, and signoff/pending lists them.
+``cellgen`` turns a cell's hand-written CDL and its generator input
+(``cells/CELL/CELL.toml``) into a GDS and a LEF in the kit's CoreSite row.
+``python3 -m cellgen.build CELL`` is what ``make`` runs for each cell.
 
-Model
------
+Placement
+---------
 
 Devices fold into equal fingers no taller than their row. Each row holds its
-fingers in the order that the generator input gives, packed from the row's
-first legal column on the 0.48 um grid. Fingers share a contact column when
-their facing nets are equal and otherwise keep the Act.b break. Fingers of
-one device share a poly strap and a single gate contact.
+fingers in the order that the generator input gives, with the flips it
+gives (a leading ``-``), from the row's first legal edge plus the row's
+offset. Neighbouring fingers share a contact column when their facing nets
+are equal, and otherwise keep the Act.b break. Contact columns follow each
+other at the contacted pitch on the 5 nm grid, 0.51 um for a 0.13 um gate,
+so a contacted finger costs what it costs in sg13g2_inv_4. A node between
+two fingers that no other terminal uses, such as the middle of a NAND's
+stack, stays plain diffusion. A row may ask for fewer contacts per column
+than fit (``contacts``), placed at one end of the column (``contact_side``),
+which leaves the rest of the finger free for Metal1 to cross. The rows are
+in *Row template*.
 
-Every net has up to two Metal1 trunks on the 0.42 um tracks, joined by a
-Metal2 link. A terminal reaches a trunk directly, when its strip or gate pad
-lies on the trunk's track, or by a Metal2 drop. Supply terminals reach their
-rail by a Metal1 strip or join a supply trunk that reaches it. Every pair of
-shapes on Metal1, Metal2 and GatPoly keeps its rule's spacing unless the two
-are of one net and face each other, and poly keeps Gat.d from every active
-but its own.
+Routing
+-------
 
-The build asks one question: does the cell fit at the committed width, under
-the committed rlimit and seed? ``sat`` builds the cell, and ``unsat`` or
-``unknown`` fails it with the cell, the width and the limit. A second,
-staged question asks for two access points on every pin and lists the pins
-that miss.
+z3 answers the rest. Each device's fingers in a row share a poly bar, above
+or below the row, and one gate contact, which may sit off the bar at the end
+of a short poly stub. Each net has up to two Metal1 trunks by default
+(``trunks`` raises it per net). A trunk lies at any height on the 5 nm grid,
+except a pin's first trunk, which lies on a track. It is 0.21 um wide where
+a Via1 lands on it and may be 0.16 um wide where none does. A later trunk
+joins an earlier one by a Metal1 jog or by a Metal2 link with two vias. A
+terminal reaches a trunk with its own strip or by a Metal2 drop. VDD and VSS
+terminals may reach their rail with their strip, and VDDL terminals may drop
+on Metal2 straight into the VDDL foot, which with the stripe is VDDL's rail.
 
-Status of chb_lsup_dcvs_1
--------------------------
+Every pair of shapes on Metal1, Metal2 and GatPoly keeps its rule's spacing
+(M1.e next to the rails), unless the two are of one net and overlap across a
+whole wire width, so that no neck or notch forms. Poly keeps Gat.d from every
+active but the one it gates, gate contacts keep Cnt.b from each other, and
+Via1 on one net keep V1.b. Metal1 and poly keep half a spacing from the
+cell's sides, and Metal2 keeps Mn.b from the sides and half of Mn.b from the
+rails' centre lines, so that any neighbour and the mirrored row may abut.
 
-The sized netlist (cells/chb_lsup_dcvs_1/sizing) has 21 fingers, five of
-them in the VDDL island. In this session we asked the model about floorplans
-with MPI in the island, MNI in the lower left row, MN2, MN1 and MNO in the
-lower right row and MP1, MP2 and MPO in the VDDH row, each question with seed
-1 and an rlimit of 400 million. The table gives the answers. The offset is
-the number of columns that the VDDH row starts after its first legal column.
+The build asks one question: does the cell fit at the committed width,
+under the committed rlimit and seed? ``sat`` builds the cell, and ``unsat``
+or ``unknown`` fails it with the cell, the width and the limit. A placement
+that overruns a row fails with the same question before z3 is asked. A
+second, staged question asks for two access points on every pin and lists
+the pins that miss. ``make widths`` asks the same question at the committed
+width and each narrower one, and the narrowest ``sat`` is what we commit.
 
-=========================================  ======  =====  ======  ==============
-lower right row, VDDH row                  offset  sites  answer  rlimit used
-=========================================  ======  =====  ======  ==============
-MN2 MN1 MNO, MP1 MP2 MPO                   1       44     unsat
-MN2 MN1 MNO, MP1 MP2 MPO                   1       45     unsat   7.8 million
-MN2 MN1 MNO, MP1 MP2 MPO                   3       46     unsat   8.2 million
-MN2 MN1 MNO, MP1 MP2 MPO                   3       47     unsat   8.6 million
-MN2 MN1 MNO, MP1 MP2 MPO                   5       48     sat     11.5 million
-MN2 MN1 MNO, MP1 MP2 MPO                   7       51     unsat
-MN2 MN1 MNO, MP1 MP2 MPO                   9       53     sat
-MN1 MN2 MNO, MP1 MP2 MPO                   1       44     unsat
-MN2 MN1 MNO, MPO MP2 MP1                   1       44     unsat
-=========================================  ======  =====  ======  ==============
+Writer and views
+----------------
 
-Where the VDDH row lies over most of the lower right row, the unsat cores
-name Metal1 trunks of A, N and NB that must cross the strips and gate pads
-of both rows, where only track 4 is free. Rows of NMOS above the island fail
-on poly, because the island's gate pads on track 4 sit under them. The first
-floorplan that fits is 48 sites wide (23.04 um), against 7.26 um2 for
-sg13g2_buf_1 and 30.84 um2 for sg13g2_dlhq_1. Its generator input is not
-committed yet, because the writer that would turn the answer into a layout
-is not written. More routing room between the rows, or Metal1 jogs in the
-trunks, should bring the width down.
+The writer draws the solved shapes on the kit's layers together with the
+row frame of *Row template*: rails, the substrate tap with a contact every
+site, the VDDH NWell, tap and PMOS pSD, and for a shifter the VDDL island,
+its tie and its pSD. The island's pSD reaches down to the tap's pSD, because
+pSD.i asks 0.30 um past the island's gates. Pins are the whole Metal1 of each
+signal net on 8/2, the rails for VDD and VSS, and the VDDL stripe and foot on
+10/2, each with a label on its text layer. The LEF has the cell's ports in
+CDL order, and OBS for all other Metal1 and Metal2. Its first line names the
+generator and the z3 version, and it holds no date, so that a rebuild gives
+the same text.
+
+Test cases against the kit
+--------------------------
+
+The cases in ``tests/cases`` have the device widths of the kit cells named
+below, from the kit's CDL. Each committed width solves ``sat`` in a test, and
+one site less fails with the question. The widths come from ``make widths``
+runs on 2026-12-19 with the committed seed and rlimit. The issue that asked
+for this work gave sg13g2_inv_1 as 1.92 um, sg13g2_nand2_1 as 2.40 um and
+sg13g2_inv_4 as 3.36 um. The kit's LEF gives 1.44, 1.92 and 2.88 um, and
+the table uses the LEF.
+
+==================  ========  ===========  =============  ===========
+case                target    committed    kit cell       kit width
+==================  ========  ===========  =============  ===========
+inverter            4 sites   3 sites      sg13g2_inv_1   3 sites
+nand2               5 sites   5 sites      sg13g2_nand2_1 4 sites
+inverter4           7 sites   6 sites      sg13g2_inv_4   6 sites
+==================  ========  ===========  =============  ===========
+
+The NAND misses the kit's width by one site. The kit runs one poly line
+through both of a gate's devices, and the model gives each row's devices a
+gate contact of their own.
+
+chb_lsup_dcvs_1
+---------------
+
+The sized netlist (*chb_lsup_dcvs_1 sizing*) has 19 fingers, five of them in
+the VDDL island. We asked the model about the floorplans below, each with
+seed 1, on 2026-12-19, with the model of this page. The first group kept MN1
+and MN2 together in the band over the island, and every width from 26 to 34
+sites came back ``unsat`` within 25 million of a 400 million rlimit, or
+``unknown`` at that limit. Two causes showed in unsat cores. MN2 folded by
+default into four fingers of 1.125 um, whose gate contact then had no room
+under the VDD rail, and nine NMOS columns over the island left too few
+heights for the trunks of N, NB, VSS, A and AN. With MN2 in five fingers
+under the VDDH PMOS and MNI and MN1 over the island, the model answered
+``sat``.
+
+==================================================  =====  ========  ================
+floorplan                                           sites  answer    rlimit used
+==================================================  =====  ========  ================
+MNI MN1 MN2 over the island, MNO right              26-34  unsat or  up to 400 million
+                                                           unknown
+MNI MN1 over the island, MN2 MNO under the VDDH     40     sat       289 million
+same                                                38     sat       229 million
+same                                                36     sat       285 million
+same                                                34     sat       365 million
+same                                                32     sat       206 million
+same                                                28     sat       367 million
+same                                                27     sat       243 million
+same                                                26     placement overruns the lower right row
+==================================================  =====  ========  ================
+
+The rows from 40 to 32 sites came from the model before two later changes
+(Metal2 a whole Mn.b above the VSS edge, and the VDDH tap's end off the site
+grid). The 28 and 27-site rows come from the final model, the 27-site one
+from ``python3 -m cellgen.widths``, which also found 26 sites too narrow for
+the placement. We commit 27 sites (12.96 um, 49.0 um2), against 7.26 um2 for
+sg13g2_buf_1 and 30.84 um2 for sg13g2_dlhq_1, with an rlimit of 500 million,
+of which the build uses 243 million. The cell is 1.6 times the area of
+sg13g2_dlhq_1, against an estimate of under 30 sites in the plan. The island
+and its two 1.80 um margins set most of it.

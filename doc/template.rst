@@ -4,8 +4,9 @@ Row template
 Our cells sit in the kit's CoreSite rows, 0.48 um sites in 3.78 um rows that
 alternate R0 and MX. The generator computes every value below from the kit's
 DRC rule file or from the kit's own cells (``cellgen/template.py``), so this
-page records them with the rule that sets each. The DRC runs that show each
-value clean come with the first generated cell, which is not built yet.
+page records them with the rule that sets each. chb_lsup_dcvs_1, built on
+this template, is clean in the kit's deck and in signoff's abutment check
+with the kit's neighbours.
 
 Kit neighbour envelope
 ----------------------
@@ -48,23 +49,40 @@ foot reach past the island   0.91 um       half of NW.b1, so that facing feet ov
 Device rows
 -----------
 
-Gates take their contact on a track outside the active. Cnt.e (0.14 um)
-from the active to the contact sets the row edges next to those tracks.
+Fingers sit in rows whose heights come from the well and implant rules. A
+row's fingers stand on its lower edge or hang from its upper one, as the
+table says. Contact columns follow each other at the contacted pitch, Cnt.a
+plus Cnt.f on both sides of the gate (0.51 um for a 0.13 um gate, as in
+sg13g2_inv_4), on the 5 nm grid and not on the tracks.
 
-=============  ======  ===========  ===========  ==========================================
-row            kind    y from (um)  y to (um)    set by
-=============  ======  ===========  ===========  ==========================================
-lower rows     NMOS    0.48         1.44         pSD.j from the tap pSD, NW.d below the VDDH NWell
-island         PMOS    0.71         1.28         NW.c inside the island
-upper          NMOS    1.90         2.72         NW.d above the island, Cnt.e to contacts on tracks 4 and 7
-vddh           PMOS    2.32         3.30         Cnt.e to contacts on track 5, pSD.i inside the PMOS pSD
-=============  ======  ===========  ===========  ==========================================
+=============  ======  ===========  ===========  ======  ======================================================
+row            kind    y from (um)  y to (um)    stands  set by
+=============  ======  ===========  ===========  ======  ======================================================
+lower          NMOS    0.48         1.44         bottom  pSD.j from the tap pSD, NW.d below the VDDH NWell
+lower_left     NMOS    0.48         1.44         bottom  as lower, left of the island, NW.d from it
+lower_right    NMOS    0.48         1.44         bottom  as lower, right of the island, and under the VDDH PMOS
+island         PMOS    0.71         1.28         bottom  NW.c inside the island
+upper          NMOS    1.90         3.08         bottom  NW.d from the island and from the mirrored row's NWell
+vddh           PMOS    2.06         3.30         top     NW.c inside the VDDH NWell, pSD.i inside the PMOS pSD
+vddh_low       PMOS    2.06         3.30         bottom  as vddh, for a second PMOS row under the first
+=============  ======  ===========  ===========  ======  ======================================================
+
+An NMOS row keeps clear of a neighbour's NWell (0.30 um past its side from
+y = 1.595 um, NW.d) and pSD (in the PMOS band, pSD.d), measured in every
+direction as the deck measures them. The lower row's NMOS of 0.74 um
+therefore start 0.105 um from a side, and the upper row's 0.61 um. A PMOS
+starts 0.11 um from a side, because the pSD reaches 0.07 um past the side
+and pSD.c asks 0.18 um.
 
 Tracks and pins
 ---------------
 
-Vertical tracks lie on x = 0.48k and horizontal tracks on y = 0.42k. A Metal1
-via pad keeps M1.b from both rails only on tracks 2 to 7, so tracks 1 and 8
-carry no routing. A Via1 pad is 0.29 um along its wire and 0.21 um across,
-after V1.c and V1.c1. Gate contact pads are 0.29 by 0.32 um, which meets M1.d
-(0.09 um2) on its own.
+Vertical tracks lie on x = 0.48k and horizontal tracks on y = 0.42k. Only
+pins keep to them. A pin's trunk lies on a track from 2 to 7, where it keeps
+M1.e (0.22 um, the rule for wide metal such as the rails) from both rails,
+and its access points are the crossings with x = 0.48k where a Via1 and its
+Metal2 pad fit. Other trunks may lie at any height on the 5 nm grid between
+0.545 and 3.235 um. A trunk is 0.21 um wide, so that a Via1 fits on it with
+V1.c, and a Via1 takes 0.29 um of Metal1 along its wire after V1.c1.
+Metal2 keeps Mn.b from the cell's sides and half of Mn.b from the rails'
+centre lines, so that no via on a rail meets the mirrored row's.

@@ -85,6 +85,14 @@ def test_wide_device_folds_into_equal_fingers_at_the_contacted_pitch(template):
     assert all(f.span == 510 for f in fingers)
 
 
+def test_finger_count_from_the_generator_input(template):
+    device = cdl.Device("MN2", "N", "AN", "VSS", "VSS", "sg13_lv_nmos", 4500, 130)
+    assert [f.w for f in model.fold(device, template.rows["upper"], template)] == [1125] * 4
+    assert [f.w for f in model.fold(device, template.rows["upper"], template, 5)] == [900] * 5
+    with pytest.raises(model.ModelError, match="MN2: W = 4500 nm does not fold into 7 equal fingers"):
+        model.fold(device, template.rows["upper"], template, 7)
+
+
 def test_narrow_long_device_leaves_room_for_its_contact_landing(template):
     device = cdl.Device("MP1", "NB", "N", "VDD", "VDD", "sg13_lv_pmos", 150, 2000)
     (finger,) = model.fold(device, template.rows["vddh"], template)
@@ -93,12 +101,12 @@ def test_narrow_long_device_leaves_room_for_its_contact_landing(template):
 
 
 def trunks_stacked(template, gap):
-    """The inverter with a free Y trunk held gap nm above the A pin trunk, the two overlapping in x."""
+    """The inverter with a free, via-wide Y trunk held gap nm above the A pin trunk, overlapping it in x."""
     circuit, config = case("inverter", width=4)
     cell = model.CellModel(circuit, config, template)
     pin, free = cell.trunks["A"][0], cell.trunks["Y"][1]
     overlap = 2 * template.m1_half
-    cell.add(free["used"], free["y"] - pin["y"] == 2 * template.trunk_half + gap,
+    cell.add(free["used"], free["wide"], free["y"] - pin["y"] == 2 * template.trunk_half + gap,
              free["lo"] + overlap < pin["hi"], pin["lo"] + overlap < free["hi"])
     cell.solver.set("rlimit", config["rlimit"])
     return cell.solver.check()
@@ -108,3 +116,14 @@ def test_metal1_spacing_holds_where_a_trunk_may_move(template):
     space = template.rules.nm("M1.b")
     assert trunks_stacked(template, space) == z3.sat
     assert trunks_stacked(template, space - model.GRID) == z3.unsat
+
+
+def test_shifter_fits_at_its_committed_width_and_not_one_site_less(template):
+    folder = "cells/chb_lsup_dcvs_1"
+    circuit = cdl.read(f"{folder}/chb_lsup_dcvs_1.cdl")
+    config = tomllib.load(open(f"{folder}/chb_lsup_dcvs_1.toml", "rb"))
+    answer = model.solve(model.CellModel(circuit, config, template))
+    assert answer.result == "sat" and answer.rlimit_used <= config["rlimit"]
+    narrower = config["width_sites"] - 1
+    with pytest.raises(model.ModelError, match=rf"chb_lsup_dcvs_1: does it fit in {narrower} sites\?"):
+        model.solve(model.CellModel(circuit, dict(config, width_sites=narrower), template))

@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` builds every cell that has a generator input into `build/`. No cell has one yet, because the generator's model does not route chb_lsup_dcvs_1 so far (doc/generator.rst). `make test` runs the unit tests and then `signoff run signoff/chb_ref.toml`, and prints the pending list. CI runs exactly these two commands in `.ci/run`, after installing what they need.
+`make` builds every cell that has a generator input into `build/`, which is chb_lsup_dcvs_1 so far. Its z3 question takes several minutes. `make test` runs the unit tests and then `signoff run signoff/chb_ref.toml`, and prints the pending list. CI runs exactly these two commands in `.ci/run`, after installing what they need.
 
 ## Sign-off
 
@@ -40,8 +40,8 @@ The specification's limits are locked. `signoff/chb_ref.limits.toml` and `signof
 | command | what it does |
 |---|---|
 | `make lef` | builds the cells and copies their LEF from `build/lef/` into `lef/`, to be committed |
-| `make drc` | runs the kit's DRC deck on each freshly built cell, the designer's quick loop (its module is not written yet) |
-| `make widths` | searches each cell's narrowest width, whose result goes into the cell's generator input (its module is not written yet) |
+| `make drc` | runs the kit's DRC deck on each freshly built cell and lists each marker's rule and place, the designer's quick loop |
+| `make widths` | asks the model at each cell's committed width and each narrower one, to find the narrowest that is sat, which we then commit |
 | `make clean` | removes `build/` |
 
 `make` never runs `make drc`. A fault planted in the generator must reach `signoff`, and a build that stops on a DRC marker would hide it.
@@ -50,7 +50,7 @@ The specification's limits are locked. `signoff/chb_ref.limits.toml` and `signof
 
 | path | holds |
 |---|---|
-| `cellgen/` | the generator: rule table, kit envelope, row template, CDL reader and z3 model, with the layout and LEF writers and the DRC loop to come |
+| `cellgen/` | the generator: rule table, kit envelope, row template, CDL reader, z3 model, GDS and LEF writers, DRC loop and width search |
 | `cells/CELL/` | each cell's CDL schematic, Verilog model and generator input |
 | `lef/`, `lib/` | committed LEF and Liberty, generated and marked so |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
