@@ -110,7 +110,7 @@ def draw(cell_model, answer):
     return d
 
 
-def pin_shapes(cell_model, answer, d):
+def pin_shapes(cell_model, d):
     """Metal1 of each signal pin and the rails, and the VDDL stripe and foot on Metal2."""
     t = cell_model.template
     pins = {}
@@ -124,7 +124,7 @@ def pin_shapes(cell_model, answer, d):
     return pins
 
 
-def label_points(cell_model, answer, pins):
+def label_points(cell_model, answer):
     t = cell_model.template
     points = {}
     for pin in cell_model.config["pins"]:
@@ -165,8 +165,8 @@ def build(cell, root=Path("."), out=Path("build")):
     cell_model = model.CellModel(circuit, config, template)
     answer = model.solve(cell_model)
     d = draw(cell_model, answer)
-    pins = pin_shapes(cell_model, answer, d)
-    points = label_points(cell_model, answer, pins)
+    pins = pin_shapes(cell_model, d)
+    points = label_points(cell_model, answer)
     write_gds(cell, d, pins, points, out / "gds" / f"{cell}.gds")
     write_lef(cell, circuit, cell_model, d, pins, out / "lef" / f"{cell}.lef", generator_note())
     return cell_model, answer

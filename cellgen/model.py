@@ -80,9 +80,6 @@ class Terminal:
     bounds: tuple
     bottom: object = None
     top: object = None
-    trunk: object = None
-    drop: object = None
-    via_y: object = None
 
 
 def fold(device, row, template, fingers=None):
@@ -130,7 +127,6 @@ class CellModel:
         self.solver.set("random_seed", config.get("seed", 1))
         self.rects = []
         self.vias = []
-        self.pad_contacts = []
         self.build()
 
     def add(self, *constraints):
@@ -449,13 +445,10 @@ class CellModel:
                       owner=owner, bounds=bounds)
             pad = t.poly_pad_half
             self.rect("GatPoly", net, x - pad, x + pad, y - pad, y + pad, owner=owner, bounds=bounds)
-            contact = self.rect("Cont", net, x - t.cont // 2, x + t.cont // 2, y - t.cont // 2, y + t.cont // 2,
-                                owner=owner, bounds=bounds)
-            self.pad_contacts.append(contact)
+            self.rect("Cont", net, x - t.cont // 2, x + t.cont // 2, y - t.cont // 2, y + t.cont // 2,
+                      owner=owner, bounds=bounds)
             core = (y - t.m1_cap, y + t.m1_cap)
             term = Terminal("gate", net, x, core, owner, bounds)
-            term.chain = self.finger_chain[first.name]
-            term.group = members
             self.terminals.append(term)
             self.groups.append((name, members, x, y))
 
@@ -613,7 +606,6 @@ class CellModel:
                   (term.bounds[0] - vx, term.bounds[1] + vx))
         low, high = smaller(via_y, trunk_y), larger(via_y, trunk_y)
         self.wire2(term.net, term.x, low, high, drop, f"drop_{key}", term.bounds, on_foot)
-        term.trunk, term.drop, term.via_y = choice, drop, via_y
         self.strip(term)
 
     # spacing between every pair of shapes
