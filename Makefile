@@ -11,18 +11,43 @@ BUILD_CELLS := $(addprefix build-,$(CELLS))
 DRC_CELLS := $(addprefix drc-,$(CELLS))
 WIDTH_CELLS := $(addprefix widths-,$(CELLS))
 
-.PHONY: all lef test drc widths clean $(BUILD_CELLS) $(DRC_CELLS) $(WIDTH_CELLS)
+# The Verilog's specify block comes from the typical library.
+TYPICAL_LIB := lib/chb_ref_typ_1p20V_25C.lib
 
-all: $(BUILD_CELLS)
+.PHONY: all cells extract char lef lib datasheets pinaccess test drc widths clean \
+	$(BUILD_CELLS) $(DRC_CELLS) $(WIDTH_CELLS)
+
+all: char
+
+cells: $(BUILD_CELLS)
 
 # The generator runs every time, so that a patched copy of the tree always
 # remakes its views instead of keeping the old ones in build/.
 $(BUILD_CELLS): build-%:
 	$(PYTHON) -m cellgen.build $*
 
-lef: all
+# Characterise the netlists that signoff extracts, as signoff's arcs check simulates them.
+extract: cells
+	$(SIGNOFF) extract $(CONFIG) $(CELLS)
+
+char: extract
+	$(PYTHON) -m char $(CONFIG)
+
+lef: cells
 	mkdir -p lef
 	$(if $(CELLS),cp $(CELLS:%=build/lef/%.lef) lef/)
+
+lib: char
+	mkdir -p lib
+	cp build/lib/*.lib lib/
+	$(foreach cell,$(CELLS),$(PYTHON) -m char.specify $(TYPICAL_LIB) cells/$(cell)/$(cell).v --cell $(cell) &&) true
+
+# The datasheets name the commit they were made at, so make them from a committed tree.
+datasheets: char
+	$(foreach cell,$(CELLS),$(PYTHON) -m char.datasheet $(CONFIG) $(cell) &&) true
+
+pinaccess: cells
+	$(PYTHON) -m pinaccess $(CELLS:%=build/gds/%.gds) --out reports/pin_access.md
 
 # Print the pending list whatever the verdict, then pass signoff's exit status on.
 test:

@@ -3,7 +3,7 @@ Design review
 
 Three reviewers read the plan, *channelbridge architecture*, before any design work, and reported only faults that they could show with a failing case. Their merged findings, R1 to R10, are in *Design review of the architecture*, and the plan was fixed before the first cell was drawn. This table is the project's copy. For each finding it names the test or run in this repository that covers it, and the part of the work that brings that test where it does not exist yet.
 
-The parts are the generator issue (the generator, chb_lsup_dcvs_1 and its sign-off configuration), the characterisation issue (Liberty and the benches), the reference row block issue (``block/refrow``), and the later cells. chb_lsup_dcvs_1 is now generated, and ``signoff run signoff/chb_ref.toml`` runs the drawn checks on it (drc, abutment, lvs, pex, lef, original, rebuilt and the dropped-constraint fault). Liberty, the benches and the block are not built yet, so the checks that need them stay on the pending list.
+The parts are the generator issue (the generator, chb_lsup_dcvs_1 and its sign-off configuration), the characterisation issue (Liberty and the benches), the reference row block issue (``block/refrow``), and the later cells. chb_lsup_dcvs_1 is now generated and characterised, and ``signoff run signoff/chb_ref.toml`` runs every check on it but routed: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and the dropped-constraint fault. The block is not built yet, so routed stays on the pending list, and so do the specification rows that the extracted cell misses.
 
 Findings of the first review
 ----------------------------
@@ -41,17 +41,17 @@ Findings of the first review
      - With the DRC loop inside the build, the planted dropped-constraint fault stops its own build, which signoff counts as no catch, so the faults check fails on a correct library.
      - medium
      - ``make drc`` is a target of its own, and neither ``make`` nor a fault's build calls it.
-     - The ``Makefile`` keeps ``drc`` out of ``all``, and the dropped-constraint ``[[fault]]`` entry of ``signoff/chb_ref.toml`` rebuilds the cell with ``make`` alone.
+     - The ``Makefile`` keeps ``drc`` out of ``all``, and the dropped-constraint ``[[fault]]`` entry of ``signoff/chb_ref.toml`` rebuilds the cell with ``make cells`` alone.
    * - R6
      - A VDDL gate drives a shifter's input with edges far slower than the kit's slew index, so OpenSTA would extrapolate well past its tables, and signoff's arcs check samples grid points only.
      - medium
      - Pins related to VDDL get their own slew template at each corner, reaching past the edge of a measured VDDL driver.
-     - A characterisation test that the measured driver's slew lies inside the index, and signoff's liberty and arcs checks (characterisation issue). Both checks are on the pending list until then.
+     - ``tests/test_char.py`` drives a stand-in of the committed input capacitance from two kit inverters on VDDL and asks that the slews lie inside the committed index. signoff's liberty and arcs checks pass on both corners' libraries (*Characterisation*).
    * - R7
      - The plan's estimate of the shifter's width left out sizing. A DCVS needs far more pull-down than the side zones hold, and a down-shifter driving the channel's load needs many island fingers.
      - medium
      - Each shifter is sized in ngspice at its worst corner before it is drawn, and its area is compared with the kit's from the measured widths. The down-shifter's bench load lies in the VDDL domain.
-     - For chb_lsup_dcvs_1, the sizing deck and its table in *chb_lsup_dcvs_1 sizing* are committed with the cell. The sizing table of the row template document (generator issue) and the datasheets (characterisation issue) cover the rest.
+     - For chb_lsup_dcvs_1, the sizing deck and its table in *chb_lsup_dcvs_1 sizing* are committed with the cell. The datasheet in ``doc/datasheets`` compares its area with sg13g2_buf_1's and sg13g2_dlhq_1's. After extraction the cell misses its delay rows, and the sizes tried on the extracted netlist are in the same sizing document.
    * - R8
      - Vertical tracks on the half-site offset miss most of the kit's signal pins, and the platform's stock track file matches neither grid.
      - medium
@@ -91,7 +91,7 @@ A second reading of the plan against the specification found four cases (S1 to S
      - The corners lower VDD and VDDL together, yet the two supplies move independently. VDDL at its low end with VDD at its high end gives the cross-coupled PMOS more drive and the subthreshold pull-down none.
      - high
      - Conversion rows at VDD 1.32 V at the slow corners for every up-shifter and for chb_lscelem_1, and at slow_1p08V_125C for chb_lsup_dcvs_1. Benches take VDD from the corner.
-     - The ``converts_vdd_max`` rows of the locked limits. For chb_lsup_dcvs_1 the sizing run at ss, 125 C, VDD 1.32 V gives vddl_min 338 mV against the 360 mV row. The shifter bench (characterisation issue) will judge the drawn cell, and the row is pending until then.
+     - The ``converts_vdd_max`` rows of the locked limits. For chb_lsup_dcvs_1 the sizing run on the schematic at ss, 125 C, VDD 1.32 V gave vddl_min 338 mV against the 360 mV row, but the shifter bench finds that the extracted cell does not convert there at VDDL 0.36 V, and the row stays pending with that figure.
    * - S3
      - With VDDL up and VDD at 0 V, a down-shifter whose first inverter sits on VDD drives its VDDL output high, and the always-on sender reads that as ack.
      - high
@@ -106,7 +106,7 @@ A second reading of the plan against the specification found four cases (S1 to S
      - The first model put every contact column on the 0.48 um grid, kept Metal1 trunks straight and left the band over the island empty. chb_lsup_dcvs_1 needed 48 sites, and a plain inverter 6 sites against 4 for sg13g2_inv_1.
      - high
      - Contacts and gates on the manufacturing grid at the rules' pitch, pins alone on the tracks, NMOS over the island and Metal1 jogs, with under 30 sites as the estimate for the DCVS.
-     - The committed widths and their generator tests (*Cell generator*), and the datasheets' comparison with the kit, which comes with the characterisation issue.
+     - The committed widths and their generator tests (*Cell generator*), and the datasheet's comparison with the kit's buffer and latch.
    * - S6
      - ``[limits]`` cannot narrow a specification row, and the locked hysteresis window alone does not catch a doubled feedback width, which moves a subthreshold threshold by about 25 mV.
      - high
@@ -116,17 +116,17 @@ A second reading of the plan against the specification found four cases (S1 to S
      - The edge gap of a shifter grows with the supply pair and can change sign, so a req edge chosen from the nominal pairs can arrive before a data bit.
      - high
      - Delay rows at VDD 1.32 V, the lead taken from the worst point of the supply box, and a SPICE check of a req and data pair at the VDD-max pair.
-     - The ``delay_vdd_max`` rows and the block bench. For chb_lsup_dcvs_1 the sizing run at ss, 125 C, VDD 1.32 V gives tpd 20.52 ns against the 25 ns row, with the falling edge 12.7 ns slower than the rising one. The block bench stands on the pending list as ``case:data_req_skew``.
+     - The ``delay_vdd_max`` rows and the block bench. For chb_lsup_dcvs_1 the sizing run on the schematic at ss, 125 C, VDD 1.32 V gave tpd 20.52 ns against the 25 ns row. The extracted cell does not convert there, so the row is pending. The block bench stands on the pending list as ``case:data_req_skew``.
    * - S8
      - With VDDL at 0 V and VDD ramped up, a shifter's latch can settle with X high, so the core sees req on both channels and raises ack into a dead domain.
      - high
      - Isolation AND gates with a core-side enable on every shifted line of the block, the supply order in every datasheet, and a stretch row for shifters that hold X low by themselves.
-     - The ``power_up_goal`` rows and the block bench with VDDL off. The sizing run of chb_lsup_dcvs_1 settles X below 1 mV at all five MOS corners, with the table in *chb_lsup_dcvs_1 sizing*. The bench on the drawn cell comes with the characterisation issue.
+     - The ``power_up_goal`` rows and the block bench with VDDL off. The sizing run of chb_lsup_dcvs_1 on the schematic settled X below 1 mV at all five MOS corners, but the shifter bench on the extracted cell gives 1199.6 mV at typ_1p20V_25C and under 1 uV at slow_1p08V_125C (*chb_lsup_dcvs_1* datasheet), so the drawn cell does not hold X low by itself.
    * - S9
      - A correct down-shifter prints vdd_off_mv near 0.1 mV, which signoff takes for a missing unit prefix against a 36 mV limit.
      - medium
      - The bench lists vdd_off_mv and power_up_mv under ``as_printed``.
-     - The shifter bench (characterisation issue) for power_up_mv, and the chb_lsdn_1 bench for vdd_off_mv.
+     - The shifter bench lists power_up_mv under ``as_printed`` in ``signoff/chb_ref.toml``. The chb_lsdn_1 bench will do the same for vdd_off_mv.
    * - S10
      - Four cold crossings at 2500 ns each take the whole 10 us period of the cold event rate.
      - medium

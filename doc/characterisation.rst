@@ -1,0 +1,98 @@
+Characterisation
+================
+
+``char`` characterises the netlists that ``signoff extract`` writes, with the
+kit's ngspice models at each corner of a configuration, and writes one
+Liberty library per corner. ``make`` runs it after the build, and
+``make lib`` copies its libraries into ``lib/`` and writes each Verilog
+model's specify block from the typical one. signoff's arcs check simulates
+the same netlists again, so a library that drifts from them fails there.
+
+Method
+------
+
+Each table point is one ngspice transient. A straight ramp, whose 20 to 80 %
+time is the point's slew, takes the input up and then down, into a capacitor
+on the output. The delays run from 50 % of the input's swing to 50 % of VDD,
+and the slews from 20 to 80 % of VDD, as in the kit's libraries. The same run
+gives the supplies' energy on each edge and the charge into the input. The
+load's C V^2 comes off the rising edge's energy, and leakage off both, so the
+rise and fall powers add up to what signoff's arcs check counts. Leakage is
+the power from VDD and VDDL at the operating point with the input held low
+and held high.
+
+The loads are the kit's seven, from 0.001 to 0.3 pF. An input on VDDL gets
+its own slews at each corner, because a VDDL gate's edges are far slower than
+the kit's grid (design review R6). Two sg13g2_inv_1 in a row on VDDL drive
+the cell's input, the first from a ramp of the kit's slowest grid slew, and
+the slower of the second's two edges sets the index. Seven points run from
+the kit's fastest slew, 0.0186 ns, to twice that measured slew, evenly on a
+log scale.
+
+After the 7 by 7 grid, ``char`` simulates the midpoint of each interval
+along each axis, at the least, middle and greatest value of the other axis.
+Where a delay or slew table misses its midpoint by more than 5 % and by more
+than 2 ps, the midpoint joins the index and its row or column is simulated
+in full. Every run has its own single-threaded ngspice, with ``nproc``
+workers each in its own folder and the seed fixed at 1. A run that ngspice
+fails, that prints an error, or that lacks a figure stops the
+characterisation, and no library is written.
+
+The specify block takes each edge's delay at 0.1 pF and at the measured
+driver's slew, interpolated in the typical tables as a timer would.
+
+chb_lsup_dcvs_1
+---------------
+
+These figures come from ``make lib`` and from
+``signoff run signoff/chb_ref.toml --only logic,liberty,arcs,rebuilt`` on
+the working tree that became the characterisation commit, on a machine with
+8 cores.
+
+=================  ==============================  ============================
+corner             VDDL driver slew, rise / fall   A's index
+=================  ==============================  ============================
+typ_1p20V_25C      7.47 / 12.32 ns                 0.0186 to 24.65 ns
+slow_1p08V_125C    11.26 / 20.36 ns                0.0186 to 40.72 ns
+=================  ==============================  ============================
+
+No table bent enough to add a point at either corner. The characterisation
+made 174 ngspice runs in 9 s on 8 workers. signoff's arcs check passed every
+item at both corners. Its largest difference from our tables was 0.65 %, the
+falling slew at slow_1p08V_125C (2459 ps in the table, 2475 ps in its run).
+Delays agreed within 0.62 %, the input capacitance and the energies within
+0.4 %, and leakage within 0.1 %.
+
+The shifter bench
+-----------------
+
+``benches/shifter.py`` is a signoff ``[[bench]]`` with ``command`` and
+``cell``. It prints the plan's figures, from tpd_lh_ns to power_up_mv, at
+each corner and at the VDD-max point, with VDD, VDDL and the input rate taken
+from the corner. A square wave on A with 2 ns edges drives the cell, whose
+output carries 0.1 pF, and the figures come from the second period.
+vddl_min_mv bisects the input level between 0 V and VDD in a fixed number of
+steps, 8 at 1.2 V, which leaves 4.7 mV. The bench runs on the kit's
+sg13g2_buf_1 and sg13g2_dlhq_1 too, with their input at VDD, and the
+datasheets put them side by side.
+
+``tests/test_bench.py`` checks each kind of figure against model cells made
+of ideal elements, whose figures follow by hand.
+
+=======================  =========================================================  ==============
+figure                   model                                                      hand value
+=======================  =========================================================  ==============
+tpd_lh_ns, tpd_hl_ns     delay lines of 5 and 2 ns, joined so that either edge      5 and 2 ns,
+                         is the slow one                                            both orders
+static power             1 GOhm on VDD, 2 GOhm across VDDL                          1520 pW
+energy_fj                switched 10 fF inside and the 0.1 pF load                  79.2 fJ
+energy_internal_fj       the same                                                   7.2 fJ
+cap_a_ff                 5 fF on A                                                  5 fF
+vddl_min_mv              switches at a fixed 0.25 V                                 250 to 255 mV
+power_up_mv              divider of 1 and 3 MOhm from VDD                           900 mV
+=======================  =========================================================  ==============
+
+On the schematic of chb_lsup_dcvs_1 at the typical corner, the bench's delays
+and static powers agree with those of the sizing deck
+(``cells/chb_lsup_dcvs_1/sizing``), an independent deck, within 0.01 ns and
+1 pW, and a test in ``tests/test_bench.py`` holds them there.

@@ -1,0 +1,1 @@
+"""Independent pin-access checker for the channelbridge cells."""

@@ -1,0 +1,2 @@
+* Bench test header: the model cells need no device models.
+.temp 25

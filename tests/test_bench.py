@@ -1,0 +1,138 @@
+"""The shifter bench against model cells whose figures follow by hand."""
+
+from pathlib import Path
+
+import pytest
+
+from benches import shifter
+from char import ngspice
+
+CASES = Path("tests/cases/bench").resolve()
+
+
+def corner(tmp_path, netlist, vdd=1.2, vddl=0.4, freq_hz=1e7):
+    return shifter.Corner(vdd=vdd, vddl=vddl, freq_hz=freq_hz, header=str(CASES / "header.spice"),
+                          netlist=str(netlist), folder=tmp_path / "run")
+
+
+def from_template(tmp_path, template, **values):
+    text = (CASES / template).read_text()
+    for key, value in values.items():
+        text = text.replace(key, str(value))
+    path = tmp_path / template.replace(".template", ".spice")
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("model, rise_ns, fall_ns", [("delay_and", 5.0, 2.0), ("delay_or", 2.0, 5.0)])
+def test_delays_are_the_models_and_the_larger_edge_wins(tmp_path, model, rise_ns, fall_ns):
+    netlist = CASES / f"{model}.spice"
+    cell = shifter.read_cell(netlist)
+    figures = shifter.transient(cell, corner(tmp_path, netlist), 0.4, "cycle", timed=True)
+    assert figures["tpd_lh"] * 1e9 == pytest.approx(rise_ns, rel=0.01)
+    assert figures["tpd_hl"] * 1e9 == pytest.approx(fall_ns, rel=0.01)
+
+
+def test_static_power_energy_and_capacitance_follow_by_hand(tmp_path):
+    netlist = CASES / "switch.spice"
+    figures = shifter.measure(shifter.read_cell(netlist), corner(tmp_path, netlist))
+
+    # Static power, V^2 / R for the divider on VDDL and the resistor on VDD
+    static_pw = (0.4 ** 2 / 2e9 + 1.2 ** 2 / 1e9) * 1e12
+    assert figures["static_power_low_pw"] == pytest.approx(static_pw, rel=0.01)
+    assert figures["static_power_high_pw"] == pytest.approx(static_pw, rel=0.01)
+
+    # Energy per transition, C V^2 / 2 for the load and the internal capacitor, and the static part
+    load_fj = 100e-15 * 1.2 ** 2 / 2 * 1e15
+    internal_fj = 10e-15 * 1.2 ** 2 / 2 * 1e15
+    static_fj = static_pw * 1e-12 * 50e-9 * 1e15
+    assert figures["energy_fj"] == pytest.approx(load_fj + internal_fj + static_fj, rel=0.01)
+    # The internal figure is a difference, so the total's 1 % becomes some 7 % of it.
+    assert figures["energy_internal_fj"] == pytest.approx(internal_fj, rel=0.1)
+
+    # Charge over swing of the 5 fF input capacitor
+    assert figures["cap_a_ff"] == pytest.approx(5.0, rel=0.01)
+
+
+def test_power_up_level_is_the_dividers(tmp_path):
+    netlist = CASES / "divider.spice"
+    figures = shifter.power_up(shifter.read_cell(netlist), corner(tmp_path, netlist))
+    assert figures["x_end"] * 1e3 == pytest.approx(900.0, rel=0.001)
+
+
+def test_vddl_min_finds_a_known_threshold(tmp_path):
+    netlist = from_template(tmp_path, "threshold.template", VT=0.25)
+    found = shifter.vddl_min(shifter.read_cell(netlist), corner(tmp_path, netlist))
+    step = 1.2 / 2 ** shifter.bisection_steps(1.2)
+    assert step <= shifter.RESOLUTION_V
+    assert 0.25 < found <= 0.25 + step
+
+
+def test_vddl_min_just_under_vdd_and_just_over_it(tmp_path):
+    netlist = from_template(tmp_path, "threshold.template", VT=1.19)
+    found = shifter.vddl_min(shifter.read_cell(netlist), corner(tmp_path, netlist))
+    assert 1.19 < found <= 1.2
+
+    netlist = from_template(tmp_path, "threshold.template", VT=1.201)
+    with pytest.raises(shifter.BenchError, match="does not convert"):
+        shifter.vddl_min(shifter.read_cell(netlist), corner(tmp_path, netlist))
+
+
+@pytest.mark.parametrize("share, converts", [(0.895, False), (0.905, True)])
+def test_conversion_asks_for_ninety_percent_of_vdd(tmp_path, share, converts):
+    top = 10e3 / share - 10e3 - 1
+    netlist = from_template(tmp_path, "weak_high.template", RTOP=f"{top:.1f}")
+    cell = shifter.read_cell(netlist)
+    figures = shifter.transient(cell, corner(tmp_path, netlist), 0.4, "cycle")
+    assert figures["x_high"] == pytest.approx(share * 1.2, rel=0.002)
+    assert figures["converts"] is converts
+
+
+def test_a_cell_that_does_not_convert_at_the_corner_gives_no_figures(tmp_path):
+    netlist = from_template(tmp_path, "threshold.template", VT=0.45)
+    with pytest.raises(shifter.BenchError, match="does not convert at the corner"):
+        shifter.measure(shifter.read_cell(netlist), corner(tmp_path, netlist))
+
+
+def test_kit_ports_take_their_roles():
+    cell = shifter.Cell("sg13g2_dlhq_1", ["Q", "D", "GATE", "VDD", "VSS"])
+    assert not cell.shifts
+    assert cell.instance() == "XDUT x a vdd vdd 0 sg13g2_dlhq_1"
+
+
+def test_unknown_port_missing_netlist_and_missing_corner_fail(tmp_path):
+    odd = tmp_path / "odd.spice"
+    odd.write_text(".subckt odd A X EN VDD VSS\n.ends\n")
+    with pytest.raises(shifter.BenchError, match="no role for port EN"):
+        shifter.read_cell(odd)
+    with pytest.raises(shifter.BenchError, match="no netlist"):
+        shifter.read_cell(tmp_path / "absent.spice")
+    with pytest.raises(shifter.BenchError, match="SIGNOFF_VDDL is not set"):
+        shifter.Corner.from_environment({"SIGNOFF_VDD": "1.2"})
+
+
+def test_a_deck_that_ngspice_refuses_fails(tmp_path):
+    broken = tmp_path / "broken.spice"
+    broken.write_text(".subckt chb_model_broken A X VDDL VDD VSS\nXN X A VSS no_such_cell\n.ends\n")
+    with pytest.raises(ngspice.SimulationError):
+        shifter.transient(shifter.read_cell(broken), corner(tmp_path, broken), 0.4, "cycle")
+
+
+def test_the_bench_agrees_with_the_sizing_deck_on_the_schematic(tmp_path):
+    # The sizing deck (cells/chb_lsup_dcvs_1/sizing) is a second, independent deck. Its README
+    # gives 4.38 and 13.95 ns, and 263 and 298 pW, for the schematic at the typical corner.
+    cdl = Path("cells/chb_lsup_dcvs_1/chb_lsup_dcvs_1.cdl").read_text().splitlines()
+    netlist = tmp_path / "schematic.spice"
+    netlist.write_text("\n".join("X" + line if line.startswith("M") else line
+                                 for line in cdl if not line.startswith("*.PININFO")) + "\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {ngspice.kit_models() / 'cornerMOSlv.lib'} mos_tt\n.temp 25\n")
+    typical = shifter.Corner(vdd=1.2, vddl=0.4, freq_hz=1e7, header=str(header), netlist=str(netlist),
+                             folder=tmp_path / "run")
+    cell = shifter.read_cell(netlist)
+    timed = shifter.transient(cell, typical, 0.4, "cycle", timed=True)
+    held = shifter.static(cell, typical)
+    assert timed["tpd_lh"] * 1e9 == pytest.approx(4.38, abs=0.01)
+    assert timed["tpd_hl"] * 1e9 == pytest.approx(13.95, abs=0.01)
+    assert held["p_low"] * 1e12 == pytest.approx(263, abs=1)
+    assert held["p_high"] * 1e12 == pytest.approx(298, abs=1)

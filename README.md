@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` builds every cell that has a generator input into `build/`, which is chb_lsup_dcvs_1 so far. Its z3 question takes several minutes. `make test` runs the unit tests and then `signoff run signoff/chb_ref.toml`, and prints the pending list. CI runs exactly these two commands in `.ci/run`, after installing what they need.
+`make` builds every cell that has a generator input into `build/`, which is chb_lsup_dcvs_1 so far, has `signoff extract` write each cell's extracted netlist, and characterises those netlists into `build/lib/`. The cell's z3 question takes several minutes, and the characterisation well under a minute on eight cores. `make test` runs the unit tests and then `signoff run signoff/chb_ref.toml`, and prints the pending list. CI runs exactly these two commands in `.ci/run`, after installing what they need.
 
 ## Sign-off
 
@@ -39,7 +39,11 @@ The specification's limits are locked. `signoff/chb_ref.limits.toml` and `signof
 
 | command | what it does |
 |---|---|
+| `make cells` | builds the cells alone, without extraction or characterisation |
 | `make lef` | builds the cells and copies their LEF from `build/lef/` into `lef/`, to be committed |
+| `make lib` | characterises the cells, copies the Liberty from `build/lib/` into `lib/`, and writes each Verilog model's specify block from the typical library, to be committed |
+| `make datasheets` | runs the shifter bench through `signoff sim` on the cell and on the kit's sg13g2_buf_1 and sg13g2_dlhq_1, and writes `doc/datasheets/` |
+| `make pinaccess` | counts each pin's Metal2 access points in the built GDS with the independent checker, into `reports/pin_access.md` |
 | `make drc` | runs the kit's DRC deck on each freshly built cell and lists each marker's rule and place, the designer's quick loop |
 | `make widths` | asks the model at each cell's committed width and each narrower one, to find the narrowest that is sat, which we then commit |
 | `make clean` | removes `build/` |
@@ -51,10 +55,14 @@ The specification's limits are locked. `signoff/chb_ref.limits.toml` and `signof
 | path | holds |
 |---|---|
 | `cellgen/` | the generator: rule table, kit envelope, row template, CDL reader, z3 model, GDS and LEF writers, DRC loop and width search |
-| `cells/CELL/` | each cell's CDL schematic, Verilog model and generator input |
+| `cells/CELL/` | each cell's CDL schematic, Verilog model, generator input and sizing deck |
+| `char/` | the characteriser, the Liberty writer, and the generators of the specify blocks and datasheets |
+| `benches/` | the shifter bench, which signoff runs at each corner |
+| `pinaccess/` | the independent pin-access checker, which imports nothing from `cellgen/` |
+| `reports/` | short generated reports, such as the pin-access count |
 | `lef/`, `lib/` | committed LEF and Liberty, generated and marked so |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `doc/` | row template, design review, study and datasheets |
+| `doc/` | row template, generator, characterisation, design review and datasheets |
 | `tests/` | unit tests, own test inputs and planted faults |
 
-Later parts add `char/` (characterisation), `benches/`, `pinaccess/` (an independent pin-access checker) and `block/` (the channelbridge block and the reference row).
+A later part adds `block/`, the channelbridge block and the reference row.

@@ -162,3 +162,35 @@ At slow_1p08V_m40C with VDDL 0.36 V and a 100 kHz input, the chosen size does no
 ## Run
 
 The figures of the first three corners come from one `run.sh sweep` with ngspice-45 on 2026-12-19. The slow_125C_1p32V column and the power-up table come from a second `run.sh sweep` and a `run.sh powerup`, both with ngspice-45 on 2026-12-19, after the VDD-max corner was added to the deck. The second sweep repeated the other corners' figures of the chosen size unchanged.
+
+## After extraction
+
+The schematic has one device per line, so the deck above simulated MN1 and MN2 as single 3.60 and 4.50 um devices and gave them neither junction nor wiring capacitance. The layout folds them into 0.90 um fingers, and in subthreshold a narrow finger carries less current per um than a wide device. On the extracted netlist the shifter bench gives tpd_hl 27.6 ns at typ and 42.3 ns at slow, both over the 25 ns row, and the cell does not convert at slow with VDD 1.32 V, where X reaches 0.76 V. Without its wiring capacitors the extracted netlist still gives tpd_hl 31.2 ns at slow, against 20.5 ns on the schematic, so the devices as drawn cost more than the wiring, which adds the remaining 11 ns. Junction capacitance hardly moves the delay: without the area and perimeter terms the netlist gives 43.2 ns.
+
+`extracted.sh` runs the shifter bench on the extracted netlist as drawn and with sizes edited in it, at the three points of the specification. Widening every pull-down finger is the edit that the floorplan could take most easily. The table is its run with ngspice-45 on 2026-12-20, on the netlist that `make extract` wrote at the characterisation commit.
+
+| variant | corner | tpd_lh (ns) | tpd_hl (ns) | static (pW) | vddl_min (mV) |
+|---|---|---|---|---|---|
+| drawn | typ | 15.73 | 27.61 | 208.7 | 393.8 |
+| drawn | slow | 20.14 | 42.28 | 1178.9 | 358.6 |
+| drawn | slow, VDD 1.32 V | does not convert | | | |
+| drawn, no wiring capacitors | typ | 11.25 | 20.87 | 208.7 | 389.1 |
+| drawn, no wiring capacitors | slow | 14.46 | 31.16 | 1178.9 | 350.2 |
+| drawn, no wiring capacitors | slow, VDD 1.32 V | 36.28 | 38.90 | 1647.1 | 358.4 |
+| drawn, no junction terms | slow | 20.71 | 43.16 | 1179.5 | 358.6 |
+| MP1, MP2 at L 1 um | every point | does not convert | | | |
+| MP1, MP2 at L 3 um | typ | 8.55 | 25.69 | 221.0 | 379.7 |
+| MP1, MP2 at L 3 um | slow | 11.97 | 39.74 | 1181.8 | 354.4 |
+| MP1, MP2 at L 3 um | slow, VDD 1.32 V | 20.01 | 42.31 | 1656.6 | 350.6 |
+| pull-down fingers 1.2 um | typ | 6.29 | 20.60 | 258.5 | 379.7 |
+| pull-down fingers 1.2 um | slow | 8.88 | 30.79 | 1531.4 | 345.9 |
+| pull-down fingers 1.2 um | slow, VDD 1.32 V | 13.60 | 32.11 | 2144.7 | 348.0 |
+| pull-down fingers 1.5 um | typ | 4.40 | 19.22 | 312.4 | 370.3 |
+| pull-down fingers 1.5 um | slow | 6.31 | 27.61 | 1913.8 | 320.6 |
+| pull-down fingers 1.5 um | slow, VDD 1.32 V | 7.18 | 26.96 | 2684.4 | 332.6 |
+| fingers 1.5 um, L 3 um | slow | 5.87 | 31.31 | 1916.8 | 312.2 |
+| output inverter halved | slow | 21.66 | 42.85 | 1016.6 | 358.6 |
+| fingers 1.5 um, output halved | slow | 7.37 | 28.09 | 1751.4 | 329.1 |
+| fingers 1.5 um, output 0.3 um | slow | 8.76 | 28.54 | 1687.9 | 333.3 |
+
+Wider pull-down fingers restore conversion at VDD 1.32 V and bring tpd_lh back near the schematic's, but tpd_hl stays between 27 and 32 ns at slow. The falling edge of X waits for NB to rise through MP1, 0.15 um wide and 2 um long, and neither a longer MP1 nor a lighter output inverter shortens that wait enough. A resize therefore needs a stronger pull-up on NB with a matching pull-down, or a buffer stage that takes the output load off NB, and a new floorplan. Until then the delay and VDD-max rows of the specification stay on the pending list with these figures.
