@@ -2,6 +2,8 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+FLOW_HOME ?= /opt/orfs/flow
+OPENROAD ?= openroad
 
 # A cell is built once its generator input is committed beside its CDL.
 CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.toml))))
@@ -14,10 +16,10 @@ WIDTH_CELLS := $(addprefix widths-,$(CELLS))
 # The Verilog's specify block comes from the typical library.
 TYPICAL_LIB := lib/chb_ref_typ_1p20V_25C.lib
 
-.PHONY: all cells extract char lef lib datasheets pinaccess test drc widths clean \
+.PHONY: all cells extract char block block-flow lef lib datasheets pinaccess test drc widths clean \
 	$(BUILD_CELLS) $(DRC_CELLS) $(WIDTH_CELLS)
 
-all: char
+all: char block
 
 cells: $(BUILD_CELLS)
 
@@ -33,6 +35,20 @@ extract: cells
 char: extract
 	$(PYTHON) -m char $(CONFIG)
 
+# The reference row, placed and routed by OpenROAD-flow-scripts from scratch
+# every time, since the flow does not know that our GDS and LEF can change.
+BLOCK_RESULTS := $(CURDIR)/build/block/refrow
+BLOCK_WORK := $(CURDIR)/build/block/work
+
+block: cells
+	$(MAKE) block-flow
+
+block-flow:
+	rm -rf $(BLOCK_RESULTS) $(BLOCK_WORK)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/refrow/config.mk \
+		WORK_HOME=$(BLOCK_WORK) RESULTS_DIR=$(BLOCK_RESULTS) LOG_DIR=$(BLOCK_WORK)/logs \
+		REPORTS_DIR=$(BLOCK_WORK)/reports OBJECTS_DIR=$(BLOCK_WORK)/objects NUM_CORES=$$(nproc)
+
 lef: cells
 	mkdir -p lef
 	$(if $(CELLS),cp $(CELLS:%=build/lef/%.lef) lef/)
@@ -46,8 +62,11 @@ lib: char
 datasheets: char
 	$(foreach cell,$(CELLS),$(PYTHON) -m char.datasheet $(CONFIG) $(cell) &&) true
 
-pinaccess: cells
+pinaccess: block
 	$(PYTHON) -m pinaccess $(CELLS:%=build/gds/%.gds) --out reports/pin_access.md
+	PIN_ACCESS_ODB=build/block/refrow/5_route.odb PIN_ACCESS_OUT=build/block/refrow/pin_access_openroad.json \
+		$(OPENROAD) -python -no_init -exit block/pin_access_openroad.py
+	$(PYTHON) block/compare_pin_access.py build/block/refrow/pin_access_openroad.json --out reports/pin_access_block.md
 
 # Print the pending list whatever the verdict, then pass signoff's exit status on.
 test:

@@ -28,7 +28,8 @@ def pin_use(pin):
 
 
 def macro_text(name, circuit, width, height, pins, obstructions, note):
-    lines = [f"# {name}, {note}", f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;",
+    lines = [f"# {name}, {note}", "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+             f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;",
              f"  FOREIGN {name} 0 0 ;", f"  SIZE {um(width)} BY {um(height)} ;", "  SYMMETRY X Y ;",
              "  SITE CoreSite ;"]
     for pin in circuit.ports:
@@ -48,7 +49,7 @@ def macro_text(name, circuit, width, height, pins, obstructions, note):
         if boxes:
             lines.append(f"    LAYER {LEF_LAYERS[layer]} ;")
             lines += [f"      RECT {um(a)} {um(b)} {um(c)} {um(d)} ;" for a, b, c, d in boxes]
-    lines += ["  END", f"END {name}", ""]
+    lines += ["  END", f"END {name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
 
 

@@ -3,7 +3,7 @@ Design review
 
 Three reviewers read the plan, *channelbridge architecture*, before any design work, and reported only faults that they could show with a failing case. Their merged findings, R1 to R10, are in *Design review of the architecture*, and the plan was fixed before the first cell was drawn. This table is the project's copy. For each finding it names the test or run in this repository that covers it, and the part of the work that brings that test where it does not exist yet.
 
-The parts are the generator issue (the generator, chb_lsup_dcvs_1 and its sign-off configuration), the characterisation issue (Liberty and the benches), the reference row block issue (``block/refrow``), and the later cells. chb_lsup_dcvs_1 is now generated and characterised, and ``signoff run signoff/chb_ref.toml`` runs every check on it but routed: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and the dropped-constraint fault. The block is not built yet, so routed stays on the pending list, and so do the specification rows that the extracted cell misses.
+The parts are the generator issue (the generator, chb_lsup_dcvs_1 and its sign-off configuration), the characterisation issue (Liberty and the benches), the reference row block issue (``block/refrow``), and the later cells. chb_lsup_dcvs_1 is now generated and characterised, and ``signoff run signoff/chb_ref.toml`` runs every check on it: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, routed on the reference row block, rebuilt, and the two faults. The reference row block passes the routed check, and only the specification rows that the extracted cell misses stay on the pending list.
 
 Findings of the first review
 ----------------------------
@@ -26,7 +26,7 @@ Findings of the first review
      - Some kit cells, sg13g2_dlhq_1 among them, reach further past their sides with NWell than the typical kit cell. An island placed for the typical overhang fails NW.b1 beside them, and signoff's default neighbours would not show it.
      - high
      - The island keeps 2.10 um from both sides, the template follows the envelope of all CoreSite cells of the kit, and the abutment check names the worst neighbours.
-     - ``library.abuts`` in ``signoff/chb_ref.toml`` lists the three default neighbours and sg13g2_dlhq_1, sg13g2_slgcp_1, sg13g2_o21ai_1 and sg13g2_nor2b_1, because the list replaces the defaults. A generator test compares the computed envelope with the row template document (generator issue). The routed check on the reference row covers the block (reference row block issue).
+     - ``library.abuts`` in ``signoff/chb_ref.toml`` lists the three default neighbours and sg13g2_dlhq_1, sg13g2_slgcp_1, sg13g2_o21ai_1 and sg13g2_nor2b_1, because the list replaces the defaults. A generator test compares the computed envelope with the row template document. In the reference row each shifter has an sg13g2_dlhq_1 abutting it, in R0 and MX rows, and the routed check finds the block clean (*Reference row block*).
    * - R3
      - At 0.36 V and -40 C the ss NMOS loses most of its current while the PMOS on VDD does not, so a DCVS shifter sized at the typical and slow-hot corners stops converting. The plan's slow corner was the fast end for VDDL logic.
      - high
@@ -56,7 +56,7 @@ Findings of the first review
      - Vertical tracks on the half-site offset miss most of the kit's signal pins, and the platform's stock track file matches neither grid.
      - medium
      - Tracks at x = 0.48k and y = 0.42k, the block's own track file, the VDDL stripe on one of two fixed tracks, and the pin-access comparison on our cells only.
-     - The generator's staged query lists each pin that misses its second access point (generator issue). The independent pin-access report against OpenROAD's on the block comes with the reference row block issue.
+     - The generator's staged query lists each pin that misses its second access point. ``block/tracks.tcl`` is the blocks' own track file, and ``reports/pin_access_block.md`` compares the independent checker's points with OpenROAD's on the reference row, point by point (*Reference row block*).
    * - R9
      - A fault planted in a CDL cannot fail LVS when the build regenerates the layout from that CDL. Swapped mutex grants and a wrong hysteresis width both flow into the layout unseen.
      - medium

@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` builds every cell that has a generator input into `build/`, which is chb_lsup_dcvs_1 so far, has `signoff extract` write each cell's extracted netlist, and characterises those netlists into `build/lib/`. The cell's z3 question takes several minutes, and the characterisation well under a minute on eight cores. `make test` runs the unit tests and then `signoff run signoff/chb_ref.toml`, and prints the pending list. CI runs exactly these two commands in `.ci/run`, after installing what they need.
+`make` builds every cell that has a generator input into `build/`, which is chb_lsup_dcvs_1 so far, has `signoff extract` write each cell's extracted netlist, characterises those netlists into `build/lib/`, and places and routes the reference row block into `build/block/refrow/`. The cell's z3 question takes a few minutes, and the characterisation and the block well under a minute each on eight cores. `make test` runs the unit tests and then `signoff run signoff/chb_ref.toml`, and prints the pending list. CI runs exactly these two commands in `.ci/run`, after installing what they need.
 
 ## Sign-off
 
@@ -30,7 +30,7 @@ The specification's limits are locked. `signoff/chb_ref.limits.toml` and `signof
 | the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | rules, kit cells, DRC deck and device models |
 | ngspice | sizing and characterisation |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
-| OpenROAD-flow-scripts | placing and routing the blocks, in a later part |
+| OpenROAD-flow-scripts on the ihp-sg13g2 platform | placing and routing the blocks |
 | `signoff` | sign-off of the library |
 
 `.ci/run` installs the Python packages and the few system packages that it calls. The EDA tools and the kit come with the machine.
@@ -39,11 +39,12 @@ The specification's limits are locked. `signoff/chb_ref.limits.toml` and `signof
 
 | command | what it does |
 |---|---|
-| `make cells` | builds the cells alone, without extraction or characterisation |
+| `make cells` | builds the cells alone, without extraction, characterisation or the block |
+| `make block` | builds the cells and places and routes the reference row block from scratch, and `make block-flow` runs the flow alone on the cells already built |
 | `make lef` | builds the cells and copies their LEF from `build/lef/` into `lef/`, to be committed |
 | `make lib` | characterises the cells, copies the Liberty from `build/lib/` into `lib/`, and writes each Verilog model's specify block from the typical library, to be committed |
 | `make datasheets` | runs the shifter bench through `signoff sim` on the cell and on the kit's sg13g2_buf_1 and sg13g2_dlhq_1, and writes `doc/datasheets/` |
-| `make pinaccess` | counts each pin's Metal2 access points in the built GDS with the independent checker, into `reports/pin_access.md` |
+| `make pinaccess` | counts each pin's Metal2 access points in the built GDS with the independent checker, into `reports/pin_access.md`, and compares them with the router's in the block, into `reports/pin_access_block.md` |
 | `make drc` | runs the kit's DRC deck on each freshly built cell and lists each marker's rule and place, the designer's quick loop |
 | `make widths` | asks the model at each cell's committed width and each narrower one, to find the narrowest that is sat, which we then commit |
 | `make clean` | removes `build/` |
@@ -59,10 +60,11 @@ The specification's limits are locked. `signoff/chb_ref.limits.toml` and `signof
 | `char/` | the characteriser, the Liberty writer, and the generators of the specify blocks and datasheets |
 | `benches/` | the shifter bench, which signoff runs at each corner |
 | `pinaccess/` | the independent pin-access checker, which imports nothing from `cellgen/` |
-| `reports/` | short generated reports, such as the pin-access count |
+| `block/` | the reference row block, `block/refrow`, and the flow scripts that the project's blocks share: tracks, power grid, shifter column and VDDL straps |
+| `reports/` | short generated reports, such as the pin-access counts |
 | `lef/`, `lib/` | committed LEF and Liberty, generated and marked so |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `doc/` | row template, generator, characterisation, design review and datasheets |
+| `doc/` | row template, generator, characterisation, reference row block, design review and datasheets |
 | `tests/` | unit tests, own test inputs and planted faults |
 
-A later part adds `block/`, the channelbridge block and the reference row.
+The channelbridge block itself comes once the central cells are drawn.

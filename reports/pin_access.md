@@ -9,7 +9,7 @@ A signal pin with fewer than 2 access points is a miss, and one with none is a h
 
 | GDS | SHA-256, first 16 digits | cell | width (um) | signal pins | fewest access points | misses |
 |---|---|---|---|---|---|---|
-| build/gds/chb_lsup_dcvs_1.gds | 719687300e2720d5 | chb_lsup_dcvs_1 | 12.96 | A, X | X (2) | none |
+| build/gds/chb_lsup_dcvs_1.gds | d3835039ca67a606 | chb_lsup_dcvs_1 | 12.96 | A, X | X (2) | none |
 
 ## chb_lsup_dcvs_1
 
