@@ -7,14 +7,11 @@ OPENROAD ?= openroad
 
 # A cell is built once its generator input is committed beside its CDL.
 CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.toml))))
-CONFIG := signoff/chb_ref.toml
+CONFIGS := signoff/chb_ref.toml signoff/chb.toml
 
 BUILD_CELLS := $(addprefix build-,$(CELLS))
 DRC_CELLS := $(addprefix drc-,$(CELLS))
 WIDTH_CELLS := $(addprefix widths-,$(CELLS))
-
-# The Verilog's specify block comes from the typical library.
-TYPICAL_LIB := lib/chb_ref_typ_1p20V_25C.lib
 
 .PHONY: all cells extract char block block-flow lef lib datasheets pinaccess test drc widths clean \
 	$(BUILD_CELLS) $(DRC_CELLS) $(WIDTH_CELLS)
@@ -30,10 +27,10 @@ $(BUILD_CELLS): build-%:
 
 # Characterise the netlists that signoff extracts, as signoff's arcs check simulates them.
 extract: cells
-	$(SIGNOFF) extract $(CONFIG) $(CELLS)
+	$(foreach config,$(CONFIGS),$(SIGNOFF) extract $(config) &&) true
 
 char: extract
-	$(PYTHON) -m char $(CONFIG)
+	$(foreach config,$(CONFIGS),$(PYTHON) -m char $(config) &&) true
 
 # The reference row, placed and routed by OpenROAD-flow-scripts from scratch
 # every time, since the flow does not know that our GDS and LEF can change.
@@ -56,11 +53,12 @@ lef: cells
 lib: char
 	mkdir -p lib
 	cp build/lib/*.lib lib/
-	$(foreach cell,$(CELLS),$(PYTHON) -m char.specify $(TYPICAL_LIB) cells/$(cell)/$(cell).v --cell $(cell) &&) true
+	$(foreach config,$(CONFIGS),$(PYTHON) -m char.specify $(config) &&) true
 
 # The datasheets name the commit they were made at, so make them from a committed tree.
 datasheets: char
-	$(foreach cell,$(CELLS),$(PYTHON) -m char.datasheet $(CONFIG) $(cell) &&) true
+	$(PYTHON) -m char.datasheet signoff/chb_ref.toml
+	$(PYTHON) -m char.datasheet signoff/chb.toml --beside signoff/chb_ref.toml:chb_lsup_dcvs_1
 
 pinaccess: block
 	$(PYTHON) -m pinaccess $(CELLS:%=build/gds/%.gds) --out reports/pin_access.md
@@ -68,10 +66,11 @@ pinaccess: block
 		$(OPENROAD) -python -no_init -exit block/pin_access_openroad.py
 	$(PYTHON) block/compare_pin_access.py build/block/refrow/pin_access_openroad.json --out reports/pin_access_block.md
 
-# Print the pending list whatever the verdict, then pass signoff's exit status on.
+# Sign off every configuration, print the pending list whatever the verdicts,
+# and fail when any configuration failed.
 test:
 	$(PYTHON) -m pytest -q tests
-	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

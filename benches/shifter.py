@@ -140,7 +140,8 @@ def transient(cell, corner, level, name, timed=False):
     rise = period + start
     fall = rise + period / 2
     stop = 2 * period + start + EDGE_S / 2
-    step = min(period / 4000, EDGE_S / 20)
+    # The pulse's corners are breakpoints, so the step need not resolve its 2 ns edges.
+    step = period / 4000
     body = [*supplies(cell, corner, level),
             f"VA a 0 pulse(0 {level} {start} {EDGE_S} {EDGE_S} {period / 2 - EDGE_S} {period})",
             f"CL x 0 {LOAD_F}"]

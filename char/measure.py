@@ -94,9 +94,13 @@ def settle_window(slew, corner):
     return corner.settle_s + 2 * ramp_time(slew)
 
 
+# Largest step that still resolves the output's edges at the cold corner, whose window is microseconds long
+LONGEST_STEP_S = 1e-9
+
+
 def time_steps(ramp, window):
     """Print step and largest step of a transient; ngspice shortens steps at the ramp's corners."""
-    return min(ramp, window) / 50, window / 1000
+    return min(ramp, window) / 50, min(window / 1000, LONGEST_STEP_S)
 
 
 def point_deck(cell, corner, slew, load):

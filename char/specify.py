@@ -88,26 +88,35 @@ def rewrite(verilog_text, lines):
     return kept.replace("endmodule", "\n".join(lines) + "\nendmodule")
 
 
+def write(liberty, verilog, cell, input_pin="A", output_pin="X"):
+    slew, rise, fall = delays(Path(liberty).read_text(), cell, input_pin, output_pin)
+    lines = [f"{BEGIN} from {Path(liberty).name}, at {slew:.4g} ns input slew "
+             f"and {LOAD_PF} pF. Do not edit; rerun the generator.",
+             "  specify",
+             f"    ({input_pin} => {output_pin}) = ({rise:.3f}, {fall:.3f});",
+             "  endspecify",
+             END]
+    verilog = Path(verilog)
+    verilog.write_text(rewrite(verilog.read_text(), lines))
+
+
 def main(argv=None):
+    """Every cell of a configuration, from the library of its typical corner in lib/."""
+    from char.__main__ import ConfigError, read_config
+
     parser = argparse.ArgumentParser(prog="python3 -m char.specify")
-    parser.add_argument("liberty")
-    parser.add_argument("verilog")
-    parser.add_argument("--cell", required=True)
-    parser.add_argument("--input", default="A")
-    parser.add_argument("--output", default="X")
+    parser.add_argument("config")
+    parser.add_argument("--lib", default="lib")
+    parser.add_argument("--verilog", default="cells/{cell}/{cell}.v")
     options = parser.parse_args(argv)
     try:
-        text = Path(options.liberty).read_text()
-        slew, rise, fall = delays(text, options.cell, options.input, options.output)
-        lines = [f"{BEGIN} from {Path(options.liberty).name}, at {slew:.4g} ns input slew "
-                 f"and {LOAD_PF} pF. Do not edit; rerun the generator.",
-                 "  specify",
-                 f"    ({options.input} => {options.output}) = ({rise:.3f}, {fall:.3f});",
-                 "  endspecify",
-                 END]
-        verilog = Path(options.verilog)
-        verilog.write_text(rewrite(verilog.read_text(), lines))
-    except (OSError, SpecifyError) as error:
+        corners, cells = read_config(options.config)
+        typical = [file_name for corner, file_name in corners if corner.process == "tt"]
+        if len(typical) != 1:
+            raise SpecifyError(f"{options.config}: expected one typical corner, found {len(typical)}")
+        for name, _ports, _lef in cells:
+            write(Path(options.lib) / typical[0], options.verilog.replace("{cell}", name), name)
+    except (OSError, SpecifyError, ConfigError) as error:
         print(f"char.specify: {error}", file=sys.stderr)
         return 1
     return 0

@@ -41,6 +41,12 @@ characterisation, and no library is written.
 The specify block takes each edge's delay at 0.1 pF and at the measured
 driver's slew, interpolated in the typical tables as a timer would.
 
+A point's window runs two periods of the corner's event rate past each input
+ramp, so that every node settles, and its largest time step is a thousandth
+of the window but never over 1 ns. At the cold corner the window is tens of
+microseconds while the output's edges take some 30 ns, and a coarser step
+put one added point 7.8 % off signoff's run.
+
 chb_lsup_dcvs_1
 ---------------
 
@@ -62,6 +68,30 @@ item at both corners. Its largest difference from our tables was 0.65 %, the
 falling slew at slow_1p08V_125C (2459 ps in the table, 2475 ps in its run).
 Delays agreed within 0.62 %, the input capacitance and the energies within
 0.4 %, and leakage within 0.1 %.
+
+chb_lsup_wcm_1
+--------------
+
+These figures come from ``make lib`` and from
+``signoff run signoff/chb.toml`` on the working tree that became the
+commit of chb_lsup_wcm_1, on a machine with 8 cores.
+
+=================  ==============================  ============================  ================================
+corner             VDDL driver slew, rise / fall   A's index                     points added where a table bent
+=================  ==============================  ============================  ================================
+typ_1p20V_25C      8.18 / 13.93 ns                 0.0186 to 27.85 ns            slew 15.14 ns, load 0.004837 pF
+slow_1p08V_125C    12.95 / 25.04 ns                0.0186 to 50.08 ns            none
+slow_1p08V_m40C    1959 / 3747 ns                  0.0186 to 7494 ns             none
+=================  ==============================  ============================  ================================
+
+The characterisation made 276 ngspice runs in 91 s on 8 workers, most of
+the time at the cold corner. signoff's arcs check passed every item at the
+three corners. Its delays and slews at grid points agreed within 0.5 %, and
+at the added points its own runs spanned our values. Leakage agreed within
+0.7 %. Our rise plus fall energies are 4 to 27 % above signoff's, because
+our window also holds the mirror's slow settling after the output has
+switched, which signoff's shorter window leaves out. That is inside the
+check's factor of 1.35, but closer to it than any other figure.
 
 The shifter bench
 -----------------

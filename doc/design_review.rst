@@ -31,7 +31,7 @@ Findings of the first review
      - At 0.36 V and -40 C the ss NMOS loses most of its current while the PMOS on VDD does not, so a DCVS shifter sized at the typical and slow-hot corners stops converting. The plan's slow corner was the fast end for VDDL logic.
      - high
      - A third, cold corner for every cell but the reference, with a slower bench input there. chb_lsup_dcvs_1 keeps a two-corner specification in its own configuration, and the study reports where it stops.
-     - ``signoff/chb.toml`` at three corners (the first cell of the main library), the shifter benches (characterisation issue) and the study. The locked limits of ``signoff/chb_ref.toml`` name the two corners of the reference cell.
+     - ``signoff/chb.toml`` holds chb_lsup_wcm_1 at all three corners, with Liberty for each and the shifter bench at 100 kHz at the cold corner, and the cell meets its cold rows after extraction (1566 ns against 2500 ns). The locked limits of ``signoff/chb_ref.toml`` name the two corners of the reference cell. The study comes later.
    * - R4
      - Asking z3 for the minimum width under a resource limit returned unknown on a model that was sat at a fixed width, so a build that fails on unknown would fail cells that have a layout.
      - high
@@ -91,7 +91,7 @@ A second reading of the plan against the specification found four cases (S1 to S
      - The corners lower VDD and VDDL together, yet the two supplies move independently. VDDL at its low end with VDD at its high end gives the cross-coupled PMOS more drive and the subthreshold pull-down none.
      - high
      - Conversion rows at VDD 1.32 V at the slow corners for every up-shifter and for chb_lscelem_1, and at slow_1p08V_125C for chb_lsup_dcvs_1. Benches take VDD from the corner.
-     - The ``converts_vdd_max`` rows of the locked limits. For chb_lsup_dcvs_1 the sizing run on the schematic at ss, 125 C, VDD 1.32 V gave vddl_min 338 mV against the 360 mV row, but the shifter bench finds that the extracted cell does not convert there at VDDL 0.36 V, and the row stays pending with that figure.
+     - The ``converts_vdd_max`` rows of the locked limits. chb_lsup_wcm_1 meets them after extraction, with vddl_min 315 mV at slow-hot and 335 mV at slow-cold with VDD 1.32 V. For chb_lsup_dcvs_1 the sizing run on the schematic at ss, 125 C, VDD 1.32 V gave vddl_min 338 mV against the 360 mV row, but the shifter bench finds that the extracted cell does not convert there at VDDL 0.36 V, and the row stays pending with that figure.
    * - S3
      - With VDDL up and VDD at 0 V, a down-shifter whose first inverter sits on VDD drives its VDDL output high, and the always-on sender reads that as ack.
      - high
@@ -116,12 +116,12 @@ A second reading of the plan against the specification found four cases (S1 to S
      - The edge gap of a shifter grows with the supply pair and can change sign, so a req edge chosen from the nominal pairs can arrive before a data bit.
      - high
      - Delay rows at VDD 1.32 V, the lead taken from the worst point of the supply box, and a SPICE check of a req and data pair at the VDD-max pair.
-     - The ``delay_vdd_max`` rows and the block bench. For chb_lsup_dcvs_1 the sizing run on the schematic at ss, 125 C, VDD 1.32 V gave tpd 20.52 ns against the 25 ns row. The extracted cell does not convert there, so the row is pending. The block bench stands on the pending list as ``case:data_req_skew``.
+     - The ``delay_vdd_max`` rows and the block bench. chb_lsup_wcm_1 meets them after extraction, with 15.7 ns at slow-hot and 1684 ns at slow-cold with VDD 1.32 V. For chb_lsup_dcvs_1 the sizing run on the schematic at ss, 125 C, VDD 1.32 V gave tpd 20.52 ns against the 25 ns row. The extracted cell does not convert there, so the row is pending. The block bench stands on the pending list as ``case:data_req_skew``.
    * - S8
      - With VDDL at 0 V and VDD ramped up, a shifter's latch can settle with X high, so the core sees req on both channels and raises ack into a dead domain.
      - high
      - Isolation AND gates with a core-side enable on every shifted line of the block, the supply order in every datasheet, and a stretch row for shifters that hold X low by themselves.
-     - The ``power_up_goal`` rows and the block bench with VDDL off. The sizing run of chb_lsup_dcvs_1 on the schematic settled X below 1 mV at all five MOS corners, but the shifter bench on the extracted cell gives 1199.6 mV at typ_1p20V_25C and under 1 uV at slow_1p08V_125C (*chb_lsup_dcvs_1* datasheet), so the drawn cell does not hold X low by itself.
+     - The ``power_up_goal`` rows and the block bench with VDDL off. The sizing run of chb_lsup_dcvs_1 on the schematic settled X below 1 mV at all five MOS corners, but the shifter bench on the extracted cell gives 1199.6 mV at typ_1p20V_25C and under 1 uV at slow_1p08V_125C (*chb_lsup_dcvs_1* datasheet), so the drawn cell does not hold X low by itself. chb_lsup_wcm_1 holds X within 0.002 mV of 0 V at its three corners after extraction and meets its power-up goal.
    * - S9
      - A correct down-shifter prints vdd_off_mv near 0.1 mV, which signoff takes for a missing unit prefix against a 36 mV limit.
      - medium

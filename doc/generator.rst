@@ -127,3 +127,40 @@ sg13g2_buf_1 and 30.84 um2 for sg13g2_dlhq_1, with an rlimit of 500 million,
 of which the build uses 243 million. The cell is 1.6 times the area of
 sg13g2_dlhq_1, against an estimate of under 30 sites in the plan. The island
 and its two 1.80 um margins set most of it.
+
+chb_lsup_wcm_1
+--------------
+
+The sized netlist (*chb_lsup_wcm_1 sizing*) has 20 fingers, five of them in
+the VDDL island, and follows the rows of chb_lsup_dcvs_1: MNI and MN1 over
+the island, MN2 and MNO under the VDDH PMOS, MPO and MP1 in the upper PMOS
+row and MP3 and MP2, which share S, in the lower one. Its short PMOS stand
+in both PMOS rows at once, so the lower row must start clear of the upper
+row's columns. We asked the model with seed 1, on 2026-12-20, with the
+model of this page. Widths that the placement refused are not asked.
+
+=================================================  =====  ===========================  ================
+lower PMOS row offset, lower right row offset      sites  answer                       rlimit used
+=================================================  =====  ===========================  ================
+1.60 um, 1.80 um                                   27-40  unsat                        under 60 million
+3.00 um, 1.80 um                                   34     unknown                      500 million
+2.60 um, 1.80 um or 2.60 um                        32     unsat                        under 75 million
+3.20 um, 2.60 um                                   32     unsat                        45 million
+3.20 um, 1.80 um                                   32     sat                          555 million
+3.80 um, 1.80 um                                   32     sat                          190 million
+3.80 um, 2.60 um                                   32     sat                          456 million
+3.40 to 3.80 um, 1.80 um                           31     sat                          338 to 435 million
+3.40 um, 1.80 um                                   30     sat                          473 million
+3.30 um, 1.80 um                                   30     sat                          330 million
+3.50 um or 3.80 um, 1.80 um                        30     placement overruns the lower
+                                                          PMOS row
+=================================================  =====  ===========================  ================
+
+Swapping the two PMOS rows, or moving MP1 down beside MP2, put actives of
+different rows nearer than Act.b, which the placement refuses. We commit
+30 sites (14.40 um, 54.4 um2) with the lower PMOS row at 3.30 um and an
+rlimit of 600 million, of which the build uses 330 million. The staged
+query gives A 3 access points and X 2. At 29 sites the lower PMOS row
+would have to start at 2.75 um or less, where the offsets that we asked at
+32 sites were already unsat.
+

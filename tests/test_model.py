@@ -118,12 +118,13 @@ def test_metal1_spacing_holds_where_a_trunk_may_move(template):
     assert trunks_stacked(template, space - model.GRID) == z3.unsat
 
 
-def test_shifter_fits_at_its_committed_width_and_not_one_site_less(template):
-    folder = "cells/chb_lsup_dcvs_1"
-    circuit = cdl.read(f"{folder}/chb_lsup_dcvs_1.cdl")
-    config = tomllib.load(open(f"{folder}/chb_lsup_dcvs_1.toml", "rb"))
+@pytest.mark.parametrize("cell", ["chb_lsup_dcvs_1", "chb_lsup_wcm_1"])
+def test_shifter_fits_at_its_committed_width_and_not_one_site_less(template, cell):
+    folder = f"cells/{cell}"
+    circuit = cdl.read(f"{folder}/{cell}.cdl")
+    config = tomllib.load(open(f"{folder}/{cell}.toml", "rb"))
     answer = model.solve(model.CellModel(circuit, config, template))
     assert answer.result == "sat" and answer.rlimit_used <= config["rlimit"]
     narrower = config["width_sites"] - 1
-    with pytest.raises(model.ModelError, match=rf"chb_lsup_dcvs_1: does it fit in {narrower} sites\?"):
+    with pytest.raises(model.ModelError, match=rf"{cell}: does it fit in {narrower} sites\?"):
         model.solve(model.CellModel(circuit, dict(config, width_sites=narrower), template))

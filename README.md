@@ -2,7 +2,7 @@
 
 channelbridge is a cell library for the IHP SG13G2 process. Its cells carry a four-phase bundled-data channel from an always-on domain on a low supply, VDDL, into the 1.2 V core. The kit has no level shifters and no Muller cells, so we draw them ourselves: up- and down-shifters, C-elements, a mutex and a latch controller, in rows that abut the kit's sg13g2_stdcell cells. A generator places and routes each cell from its hand-written schematic, and the machine's `signoff` command judges the result.
 
-The first cell is chb_lsup_dcvs_1, the conventional cross-coupled up-shifter, which is also the library's reference cell.
+Two cells are drawn so far. chb_lsup_dcvs_1, the conventional cross-coupled up-shifter, is the reference cell, signed off in `signoff/chb_ref.toml` at the typical and slow-hot corners. chb_lsup_wcm_1, the Wilson current-mirror up-shifter, is the first cell of the main library, signed off in `signoff/chb.toml` at all three corners, the slow cold one included.
 
 ## Getting started
 
@@ -13,13 +13,13 @@ make
 make test
 ```
 
-`make` builds every cell that has a generator input into `build/`, which is chb_lsup_dcvs_1 so far, has `signoff extract` write each cell's extracted netlist, characterises those netlists into `build/lib/`, and places and routes the reference row block into `build/block/refrow/`. The cell's z3 question takes a few minutes, and the characterisation and the block well under a minute each on eight cores. `make test` runs the unit tests and then `signoff run signoff/chb_ref.toml`, and prints the pending list. CI runs exactly these two commands in `.ci/run`, after installing what they need.
+`make` builds every cell that has a generator input into `build/`, has `signoff extract` write each configuration's extracted netlists, characterises those netlists into `build/lib/`, and places and routes the reference row block into `build/block/refrow/`. Each cell's z3 question takes a minute or two, the characterisation about two minutes on eight cores (the cold corner's microsecond edges take most of it), and the block under a minute. `make test` runs the unit tests, then `signoff run` on `signoff/chb_ref.toml` and on `signoff/chb.toml`, prints the pending list, and fails when either configuration fails. CI runs exactly these two commands in `.ci/run`, after installing what they need.
 
 ## Sign-off
 
 The last line that `signoff` prints decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and CI accepts it while the library is being built. SIGNOFF FAIL and SIGNOFF ERROR fail CI.
 
-The specification's limits are locked. `signoff/chb_ref.limits.toml` and `signoff/chb.limits.toml` are equal copies of the locked files, and we never edit them.
+The specification's limits are locked. `signoff/chb_ref.limits.toml` and `signoff/chb.limits.toml` are equal copies of the locked files, and we never edit them. `signoff/pending` also lists the goals (stretch rows) that a cell misses, under keys of our own that signoff does not read, since signoff prints stretch rows without gating on them.
 
 ## Tools
 
