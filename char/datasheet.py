@@ -74,7 +74,9 @@ def lef_size(path, cell):
 
 def provenance():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True)
+    # The datasheets themselves do not count, since one run writes several in turn.
+    status = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!doc/datasheets"],
+                            capture_output=True, text=True)
     if commit.returncode != 0:
         raise DatasheetError("not in a git checkout, so the run cannot be named")
     changed = " with uncommitted changes" if status.stdout.strip() else ""
@@ -94,6 +96,25 @@ def title(cell):
     if not first.startswith("*"):
         raise DatasheetError(f"{path}: no title line")
     return first.lstrip("* ").rstrip(".")
+
+
+def supply_order(runs, cell, corners):
+    """What the power-up levels mean for the order in which the supplies come up."""
+    low = all(runs[(cell, corner, None)]["power_up_mv"] < 0.1 * 1e3 * corner_vdd(corner)
+              for corner in corners)
+    if low:
+        return ("X stays low at every corner, so a core that reads it before VDDL is up sees no "
+                "request. The supply order still stands: the core reads X only once VDDL is good.")
+    return ("X settles high at some corner, so the core must not read X until VDDL is up: bring "
+            "VDDL up before VDD, or hold X's loads with a core-side isolation enable until VDDL is good.")
+
+
+def corner_vdd(corner):
+    """VDD of a corner named as the kit names its libraries, such as slow_1p08V_125C."""
+    match = re.search(r"_(\d+)p(\d+)V_", corner)
+    if not match:
+        raise DatasheetError(f"corner {corner} does not name its VDD")
+    return float(f"{match.group(1)}.{match.group(2)}")
 
 
 def page(cell, commands, runs, corners, references, beside, sizes, run_name, date):
@@ -167,9 +188,7 @@ def page(cell, commands, runs, corners, references, beside, sizes, run_name, dat
               "With VDDL and A held at 0 V while VDD ramps to its corner's value in 10 us, X settles at "
               + " and ".join(f"{value(runs[(cell, corner, None)], 'power_up_mv', 1)} mV at {corner}"
                              for corner in corners)
-              + ". The latch settles either way, so the core must not read X until VDDL is up: "
-              "bring VDDL up before VDD, or hold X's loads with a core-side isolation enable until "
-              "VDDL is good."]
+              + ". " + supply_order(runs, cell, corners)]
     return "\n".join(lines) + "\n"
 
 

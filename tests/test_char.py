@@ -201,3 +201,19 @@ def test_a_garbled_signoff_sim_line_fails(line):
     from char import datasheet
     with pytest.raises(datasheet.DatasheetError, match="unparsed"):
         datasheet.parse_sim(line + "\n")
+
+
+@pytest.mark.parametrize("level_mv, low", [(107.9, True), (108.1, False)])
+def test_supply_order_asks_for_x_under_ten_percent_of_vdd_at_every_corner(level_mv, low):
+    from char import datasheet
+    for first, second in [(0.0, level_mv), (level_mv, 0.0)]:
+        runs = {("c", "slow_1p08V_125C", None): {"power_up_mv": first},
+                ("c", "slow_1p08V_m40C", None): {"power_up_mv": second}}
+        sentence = datasheet.supply_order(runs, "c", ["slow_1p08V_125C", "slow_1p08V_m40C"])
+        assert sentence.startswith("X stays low") is low
+
+
+def test_a_corner_that_names_no_vdd_fails():
+    from char import datasheet
+    with pytest.raises(datasheet.DatasheetError, match="does not name its VDD"):
+        datasheet.corner_vdd("nokit_corner")
