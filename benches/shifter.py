@@ -16,6 +16,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from char import ngspice  # noqa: E402
+from char.measure import supplies, supply_power  # noqa: E402
 
 LOAD_F = 100e-15
 
@@ -99,22 +100,6 @@ def read_cell(netlist):
     return Cell(name, ports)
 
 
-def supplies(cell, corner, level):
-    """Supply sources, with the input level on VDDL for a shifter."""
-    lines = [f"VH vdd 0 {corner.vdd}"]
-    if cell.shifts:
-        lines.append(f"VL vddl 0 {level}")
-    return lines
-
-
-def supply_power(cell):
-    """The power that the cell's own supplies deliver, as an ngspice expression."""
-    terms = ["v(vdd)*i(VH)"]
-    if cell.shifts:
-        terms.append("v(vddl)*i(VL)")
-    return "-(" + " + ".join(terms) + ")"
-
-
 def deck(corner, cell, body, control):
     return "\n".join([f"* shifter bench, {cell.name}",
                       f".include {corner.header}",
@@ -142,7 +127,7 @@ def transient(cell, corner, level, name, timed=False):
     stop = 2 * period + start + EDGE_S / 2
     # The pulse's corners are breakpoints, so the step need not resolve its 2 ns edges.
     step = period / 4000
-    body = [*supplies(cell, corner, level),
+    body = [*supplies(cell, corner.vdd, level),
             f"VA a 0 pulse(0 {level} {start} {EDGE_S} {EDGE_S} {period / 2 - EDGE_S} {period})",
             f"CL x 0 {LOAD_F}"]
     control = [f"tran {step} {stop} 0 {step}",
@@ -171,7 +156,7 @@ def transient(cell, corner, level, name, timed=False):
 def static(cell, corner):
     """Power from the cell's supplies at the operating point with A held low and high."""
     level = input_level(cell, corner)
-    body = [*supplies(cell, corner, level), "VA a 0 0"]
+    body = [*supplies(cell, corner.vdd, level), "VA a 0 0"]
     power = supply_power(cell)
     control = ["op",
                f"let p_low = {power}",

@@ -65,14 +65,16 @@ class Cell:
         return corner.vddl if self.shifts else corner.vdd
 
 
-def supplies(cell, corner):
-    lines = [f"VH vdd 0 {corner.vdd}"]
+def supplies(cell, vdd, vddl):
+    """Supply sources, with VDDL only for a cell that has the pin."""
+    lines = [f"VH vdd 0 {vdd}"]
     if cell.shifts:
-        lines.append(f"VL vddl 0 {corner.vddl}")
+        lines.append(f"VL vddl 0 {vddl}")
     return lines
 
 
 def supply_power(cell):
+    """The power that the cell's own supplies deliver, as an ngspice expression."""
     terms = ["v(vdd)*i(VH)"]
     if cell.shifts:
         terms.append("v(vddl)*i(VL)")
@@ -89,9 +91,16 @@ def ramp_time(slew):
     return slew / (SLEW_HIGH - SLEW_LOW)
 
 
-def settle_window(slew, corner):
-    """Time left for the output after the input's ramp, before the opposite edge."""
-    return corner.settle_s + 2 * ramp_time(slew)
+def schedule(slew, corner):
+    """Ramp time, settling window, and the times of the rising ramp, the falling ramp and the end.
+
+    The window leaves the output time to settle after each ramp, before the opposite edge.
+    """
+    ramp = ramp_time(slew)
+    window = corner.settle_s + 2 * ramp
+    up = START_S
+    down = up + ramp + window
+    return ramp, window, up, down, down + ramp + window
 
 
 # Largest step that still resolves the output's edges at the cold corner, whose window is microseconds long
@@ -105,13 +114,9 @@ def time_steps(ramp, window):
 
 def point_deck(cell, corner, slew, load):
     swing = cell.swing(corner)
-    ramp = ramp_time(slew)
-    window = settle_window(slew, corner)
-    up = START_S
-    down = up + ramp + window
-    stop = down + ramp + window
+    ramp, window, up, down, stop = schedule(slew, corner)
     step, longest = time_steps(ramp, window)
-    body = [*supplies(cell, corner),
+    body = [*supplies(cell, corner.vdd, corner.vddl),
             f"VA a 0 pwl(0 0 {up} 0 {up + ramp} {swing} {down} {swing} {down + ramp} 0)",
             f"CL x 0 {load}"]
     vdd = corner.vdd
@@ -172,7 +177,7 @@ def leakage(cell, corner, folder):
     """Power from the cell's supplies with the input held low and high, in W."""
     swing = cell.swing(corner)
     power = supply_power(cell)
-    body = [*supplies(cell, corner), "VA a 0 0"]
+    body = [*supplies(cell, corner.vdd, corner.vddl), "VA a 0 0"]
     # Echo each state's figures before the next op, whose plot does not hold them.
     control = ["op", f"let p_low = {power}", "let x_low = v(x)",
                'echo "p_low = $&p_low"', 'echo "x_low = $&x_low"',
@@ -193,13 +198,9 @@ def driver_slew(cell, corner, folder, kit_netlist, slew_ns):
     VDDL gate's own edge.
     """
     swing = cell.swing(corner)
-    ramp = ramp_time(slew_ns * 1e-9)
-    window = corner.settle_s + 2 * ramp
-    up = START_S
-    down = up + ramp + window
-    stop = down + ramp + window
+    ramp, window, up, down, stop = schedule(slew_ns * 1e-9, corner)
     step, longest = time_steps(ramp, window)
-    body = [*supplies(cell, corner),
+    body = [*supplies(cell, corner.vdd, corner.vddl),
             f".include {kit_netlist}",
             f"VIN in 0 pwl(0 0 {up} 0 {up + ramp} {swing} {down} {swing} {down + ramp} 0)",
             "XI1 mid in vddl 0 sg13g2_inv_1",
