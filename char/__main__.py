@@ -179,15 +179,14 @@ def characterise(runner, cell, corner, area, kit_netlist, report):
     if (new_slews, new_loads) != (slews, loads):
         report(f"{cell.name} {corner.name}: added slews {sorted(set(new_slews) - set(slews))}, "
                f"loads {sorted(set(new_loads) - set(loads))}")
-        missing = [(s, l) for s in new_slews for l in new_loads if (s, l) not in points]
-        jobs = [("point", cell, corner, (s, l, leakage_w)) for s, l in missing]
-        found = runner.map(jobs)
-        for s, l in missing:
-            points[(s, l)] = found[("point", cell.name, corner.name, (s, l, leakage_w))]
+        missing = [(slew, load) for slew in new_slews for load in new_loads if (slew, load) not in points]
+        found = runner.map([("point", cell, corner, (slew, load, leakage_w)) for slew, load in missing])
+        for slew, load in missing:
+            points[(slew, load)] = found[("point", cell.name, corner.name, (slew, load, leakage_w))]
         slews, loads = new_slews, new_loads
 
     names = tables.TIMING + ("rise_power", "fall_power")
-    arc = liberty.Arc(slews, loads, {name: [[points[(s, l)][name] for l in loads] for s in slews]
+    arc = liberty.Arc(slews, loads, {name: [[points[(slew, load)][name] for load in loads] for slew in slews]
                                      for name in names})
     domain = "vddl" if cell.shifts else "vdd"
     return liberty.CellData(

@@ -1,6 +1,5 @@
 """The comparison of the router's pin access with pinaccess's."""
 
-import json
 import sys
 from pathlib import Path
 

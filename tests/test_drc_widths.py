@@ -1,6 +1,5 @@
 import tomllib
 import xml.etree.ElementTree as ElementTree
-from pathlib import Path
 
 import pytest
 
