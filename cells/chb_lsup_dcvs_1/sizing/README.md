@@ -193,4 +193,4 @@ The schematic has one device per line, so the deck above simulated MN1 and MN2 a
 | fingers 1.5 um, output halved | slow | 7.37 | 28.09 | 1751.4 | 329.1 |
 | fingers 1.5 um, output 0.3 um | slow | 8.76 | 28.54 | 1687.9 | 333.3 |
 
-Wider pull-down fingers restore conversion at VDD 1.32 V and bring tpd_lh back near the schematic's, but tpd_hl stays between 27 and 32 ns at slow. The falling edge of X waits for NB to rise through MP1, 0.15 um wide and 2 um long, and neither a longer MP1 nor a lighter output inverter shortens that wait enough. A resize therefore needs a stronger pull-up on NB with a matching pull-down, or a buffer stage that takes the output load off NB, and a new floorplan. Until then the delay and VDD-max rows of the specification stay on the pending list with these figures.
+Wider pull-down fingers restore conversion at VDD 1.32 V and bring tpd_lh back near the schematic's, but tpd_hl stays between 27 and 32 ns at slow. The falling edge of X waits for NB to rise through MP1, 0.15 um wide and 2 um long, and neither a longer MP1 nor a lighter output inverter shortens that wait enough. None of these edits meets the delay row, so the cell needs a new sizing, found on a model of the layout rather than on the schematic, and a new floorplan. Until then the delay and VDD-max rows of the specification stay on the pending list with these figures.
