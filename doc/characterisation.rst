@@ -122,6 +122,11 @@ vddl_min_mv              switches at a fixed 0.25 V                             
 power_up_mv              divider of 1 and 3 MOhm from VDD                           900 mV
 =======================  =========================================================  ==============
 
+One case stays as a listed miss. The switch model with 100 ohm switches
+has edges of about 11 ps, which fall between the bench's time points, 25 ps
+apart at 10 MHz, and its energy reads 15 % low. The model in the table uses
+10 kOhm switches, whose edges take about 1 ns, as a shifter's do.
+
 On the schematic of chb_lsup_dcvs_1 at the typical corner, the bench's delays
 and static powers agree with those of the sizing deck
 (``cells/chb_lsup_dcvs_1/sizing``), an independent deck, within 0.01 ns and

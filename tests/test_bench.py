@@ -136,3 +136,17 @@ def test_the_bench_agrees_with_the_sizing_deck_on_the_schematic(tmp_path):
     assert timed["tpd_hl"] * 1e9 == pytest.approx(13.95, abs=0.01)
     assert held["p_low"] * 1e12 == pytest.approx(263, abs=1)
     assert held["p_high"] * 1e12 == pytest.approx(298, abs=1)
+
+
+# A listed miss: the bench sums the supplies' power over its saved time points, 25 ps apart at
+# 10 MHz, and an edge of 11 ps falls between them. The first version of the switch model had such
+# edges and read 15 % low (135.6 fJ a cycle against 158.6 fJ); real cells' edges take a
+# nanosecond or more.
+@pytest.mark.xfail(strict=True, reason="the bench's time step does not resolve an 11 ps edge's current")
+def test_energy_of_a_cell_with_picosecond_edges(tmp_path):
+    netlist = CASES / "switch_fast.spice"
+    cell = shifter.read_cell(netlist)
+    figures = shifter.transient(cell, corner(tmp_path, netlist), 0.4, "cycle")
+    static_w = 0.4 ** 2 / 2e9 + 1.2 ** 2 / 1e9
+    expected_fj = (110e-15 * 1.2 ** 2 + static_w * 100e-9) * 1e15
+    assert figures["e_cycle"] * 1e15 == pytest.approx(expected_fj, rel=0.01)
