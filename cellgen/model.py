@@ -766,8 +766,10 @@ def solve(cell_model):
     limit = config["rlimit"]
     solver = cell_model.solver
     solver.set("rlimit", limit)
+    # z3 counts resources for the whole process, so a solve's use is the rise of that count.
+    start = rlimit_count(solver)
     result = solver.check()
-    used = rlimit_count(solver)
+    used = rlimit_count(solver) - start
     if result != z3.sat:
         why = solver.reason_unknown() if result == z3.unknown else "no layout exists under the model's rules"
         raise ModelError(f"{name}: does it fit in {config['width_sites']} sites? z3 answered {result} "
@@ -788,7 +790,7 @@ def solve(cell_model):
             if solver.check() != z3.sat:
                 answer.misses.append(pin)
             solver.pop()
-    answer.rlimit_used = rlimit_count(solver)
+    answer.rlimit_used = rlimit_count(solver) - start
     for pin in config["pins"]:
         answer.access[pin] = [column for column, ok in cell_model.access_points[pin]
                               if z3.is_true(answer.model.eval(ok, model_completion=True))]

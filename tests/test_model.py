@@ -45,6 +45,17 @@ def test_one_site_narrower_fails_with_the_question(template, name, kit_sites):
         model.solve(model.CellModel(circuit, config, template))
 
 
+def test_rlimit_used_is_the_solves_own_whatever_ran_before(template):
+    # z3's count is for the whole process, and a repeated solve need not use exactly as much,
+    # so the second inverter is held to twice the first, well under the NAND that ran between.
+    circuit, config = case("inverter")
+    first = model.solve(model.CellModel(circuit, config, template)).rlimit_used
+    between = model.solve(model.CellModel(*case("nand2"), template)).rlimit_used
+    again = model.solve(model.CellModel(circuit, config, template)).rlimit_used
+    assert first < between
+    assert 0 < again < 2 * first
+
+
 def test_exhausted_rlimit_fails(template):
     circuit, config = case("inverter", rlimit=2000)
     with pytest.raises(model.ModelError, match="answered unknown .* with rlimit 2000"):
