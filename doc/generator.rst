@@ -124,7 +124,7 @@ grid). The 28 and 27-site rows come from the final model, the 27-site one
 from ``python3 -m cellgen.widths``, which also found 26 sites too narrow for
 the placement. We commit 27 sites (12.96 um, 49.0 um2), against 7.26 um2 for
 sg13g2_buf_1 and 30.84 um2 for sg13g2_dlhq_1, with an rlimit of 500 million,
-of which the build uses 243 million. The cell is 1.6 times the area of
+of which the build's solve uses 242.5 million. The cell is 1.6 times the area of
 sg13g2_dlhq_1, against an estimate of under 30 sites in the plan. The island
 and its two 1.80 um margins set most of it.
 
@@ -159,7 +159,7 @@ lower PMOS row offset, lower right row offset      sites  answer                
 Swapping the two PMOS rows, or moving MP1 down beside MP2, put actives of
 different rows nearer than Act.b, which the placement refuses. We commit
 30 sites (14.40 um, 54.4 um2) with the lower PMOS row at 3.30 um and an
-rlimit of 600 million, of which the build uses 330 million. The staged
+rlimit of 600 million, of which the build's solve uses 329 million. The staged
 query gives A 3 access points and X 2. At 29 sites the lower PMOS row
 would have to start at 2.75 um or less, where the offsets that we asked at
 32 sites were already unsat.
