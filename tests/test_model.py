@@ -1,4 +1,8 @@
+import json
+import subprocess
+import sys
 import tomllib
+from pathlib import Path
 
 import pytest
 import z3
@@ -7,6 +11,7 @@ from cellgen import cdl, model
 from cellgen.template import Template
 
 CASES = "tests/cases"
+ROOT = Path(__file__).resolve().parent.parent
 
 # Each case, its committed width, and the width of the kit cell with the same devices.
 KIT_CASES = [("inverter", 3), ("nand2", 4), ("inverter4", 6)]
@@ -129,13 +134,32 @@ def test_metal1_spacing_holds_where_a_trunk_may_move(template):
     assert trunks_stacked(template, space - model.GRID) == z3.unsat
 
 
+def solve_in_a_fresh_process(cell, width):
+    """The build's question for a committed cell, asked in a new interpreter as the build asks it.
+
+    z3's search depends on what the process solved before, so a cell that the build answers
+    sat can run out of its rlimit when asked after another cell in the same process.
+    """
+    code = "\n".join([
+        "import json, tomllib",
+        "from cellgen import cdl, model",
+        "from cellgen.template import Template",
+        f"config = tomllib.load(open('cells/{cell}/{cell}.toml', 'rb'))",
+        f"config['width_sites'] = {width}",
+        "try:",
+        f"    answer = model.solve(model.CellModel(cdl.read('cells/{cell}/{cell}.cdl'), config, Template()))",
+        "    print(json.dumps(['sat', answer.rlimit_used, config['rlimit']]))",
+        "except model.ModelError as error:",
+        "    print(json.dumps(['error', str(error), config['rlimit']]))",
+    ])
+    done = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, check=True)
+    return json.loads(done.stdout.splitlines()[-1])
+
+
 @pytest.mark.parametrize("cell", ["chb_lsup_dcvs_1", "chb_lsup_wcm_1"])
-def test_shifter_fits_at_its_committed_width_and_not_one_site_less(template, cell):
-    folder = f"cells/{cell}"
-    circuit = cdl.read(f"{folder}/{cell}.cdl")
-    config = tomllib.load(open(f"{folder}/{cell}.toml", "rb"))
-    answer = model.solve(model.CellModel(circuit, config, template))
-    assert answer.result == "sat" and answer.rlimit_used <= config["rlimit"]
-    narrower = config["width_sites"] - 1
-    with pytest.raises(model.ModelError, match=rf"{cell}: does it fit in {narrower} sites\?"):
-        model.solve(model.CellModel(circuit, dict(config, width_sites=narrower), template))
+def test_shifter_fits_at_its_committed_width_and_not_one_site_less(cell):
+    width = tomllib.load(open(ROOT / f"cells/{cell}/{cell}.toml", "rb"))["width_sites"]
+    result, used, limit = solve_in_a_fresh_process(cell, width)
+    assert result == "sat" and used <= limit
+    result, message, _ = solve_in_a_fresh_process(cell, width - 1)
+    assert result == "error" and f"{cell}: does it fit in {width - 1} sites?" in message
