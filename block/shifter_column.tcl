@@ -3,17 +3,13 @@
 # and stay movable, since the global placer diverges on a fence that holds no
 # movable cell; post_place.tcl fixes them once they are placed. The cells
 # they drive start fixed right beside the column.
+source [file join [file dirname [info script]] shifters.tcl]
+
 set block [ord::get_db_block]
 set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
 set core [$block getCoreArea]
 
-set shifters {}
-foreach inst [$block getInsts] {
-  if { [[$inst getMaster] findMTerm VDDL] != "NULL" } {
-    lappend shifters $inst
-  }
-}
-set shifters [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} $shifters]
+set shifters [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} [chb_shifters]]
 if { [llength $shifters] == 0 } {
   error "shifter_column: no instance has a VDDL pin"
 }

@@ -3,6 +3,8 @@
 # a vertical track through every strap, which is the block's VDDL pin at the
 # die's lower edge. The rails never carry VDDL.
 
+source [file join [file dirname [info script]] shifters.tcl]
+
 proc chb_um {value} {
   return [expr {round($value * [[ord::get_db_tech] getDbUnitsPerMicron])}]
 }
@@ -83,11 +85,8 @@ proc chb_vddl_straps {} {
   set spine_x ""
   set top [$die yMin]
   set count 0
-  foreach inst [$block getInsts] {
+  foreach inst [chb_shifters] {
     set mterm [[$inst getMaster] findMTerm VDDL]
-    if { $mterm == "NULL" } {
-      continue
-    }
     set stripe ""
     foreach mpin [$mterm getMPins] {
       foreach box [$mpin getGeometry] {
