@@ -53,13 +53,11 @@ class Drawing:
             self.nets[layer].setdefault(net, db.Region()).insert(db.Box(x0, y0, x1, y1))
 
 
-def draw(cell_model, answer):
-    """Turn the solved model into merged shapes on the kit's layers."""
+def draw_frame(d, cell_model):
+    """The row frame shared with the kit, and the VDDH well, tap and PMOS implant."""
     t = cell_model.template
     r = cell_model.rules
     width, height = cell_model.width, t.height
-    d = Drawing(width, height)
-    shapes, contacts = cell_model.realise(answer.model)
     half = t.cont // 2
 
     # row frame shared with the kit
@@ -81,6 +79,9 @@ def draw(cell_model, answer):
         tap_left = 0
     else:
         d.box("NWell", vddh_left, t.nwell_bottom, width + t.nwell_side, t.nwell_top)
+        # Carry the well across the whole width above the mirrored row's NWell edge, so that
+        # no well edge of ours meets a neighbour's across the VDD rail closer than NW.b.
+        d.box("NWell", -t.nwell_side, t.row_above_nwell, width + t.nwell_side, t.nwell_top)
         tap_left = cell_model.vddh_tap_left()
         d.box("Activ", tap_left, t.vddh_tap[0], width, t.vddh_tap[1])
         d.box("pSD", vddh_left + r.nm("NW.c") - r.nm("pSD.c"), t.pmos_psd[0], width + t.psd_side, t.pmos_psd[1])
@@ -88,6 +89,16 @@ def draw(cell_model, answer):
     for x in tap_columns:
         if x - half - r.nm("Cnt.c") >= tap_left:
             d.box("Cont", x - half, tap_y - half, x + half, tap_y + half)
+
+
+def draw(cell_model, answer):
+    """Turn the solved model into merged shapes on the kit's layers."""
+    t = cell_model.template
+    r = cell_model.rules
+    d = Drawing(cell_model.width, t.height)
+    shapes, contacts = cell_model.realise(answer.model)
+    half = t.cont // 2
+    draw_frame(d, cell_model)
 
     # VDDL island: well and the implant over its PMOS
     if cell_model.island:

@@ -579,6 +579,7 @@ class CellModel:
         term.bottom, term.top = grid_int(f"bottom_{key}"), grid_int(f"top_{key}")
         # A strip that joins a trunk or a rail shares its area. One that only drops to Metal2 needs M1.d alone.
         self.add(term.bottom <= term.core[0], term.top >= term.core[1],
+                 term.bottom >= -t.rail_half, term.top <= t.height + t.rail_half,
                  z3.Implies(drop, term.top - term.bottom >= t.strip_length_min))
         via_y = grid_int(f"via_{key}")
         trunk_y = z3.IntVal(0)
@@ -628,7 +629,12 @@ class CellModel:
                     wide = space
                     if layer == "M1" and (a.owner.startswith("rail") or b.owner.startswith("rail")):
                         wide = r.nm("M1.e")
-                    self.keep_apart(a, b, wide, width if a.net == b.net and a.net else None)
+                    # Two trunks of one net that merge side by side stay no wider than M1.e.w, since
+                    # a wider line would ask M1.e of every trunk that runs beside it.
+                    merged = None
+                    if layer == "M1" and a.owner.startswith("trunk_") and b.owner.startswith("trunk_"):
+                        merged = r.nm("M1.e.w")
+                    self.keep_apart(a, b, wide, width if a.net == b.net and a.net else None, merged)
         actives = by_layer.get("Activ", [])
         for poly in by_layer.get("GatPoly", []):
             for active in actives:
@@ -683,12 +689,14 @@ class CellModel:
     def apart(a, b, space):
         return z3.Or(a.x1 + space <= b.x0, b.x1 + space <= a.x0, a.y1 + space <= b.y0, b.y1 + space <= a.y0)
 
-    def keep_apart(self, a, b, space, width):
+    def keep_apart(self, a, b, space, width, merged=None):
         apart = self.apart(a, b, space)
         if width is not None:
             # Same-net shapes may merge, but only across a full wire width, so that no neck or notch forms.
             across_x = z3.And(a.x1 >= b.x0 + width, b.x1 >= a.x0 + width, a.y1 > b.y0, b.y1 > a.y0)
             across_y = z3.And(a.y1 >= b.y0 + width, b.y1 >= a.y0 + width, a.x1 > b.x0, b.x1 > a.x0)
+            if merged is not None:
+                across_x = z3.And(across_x, larger(a.y1, b.y1) - smaller(a.y0, b.y0) <= merged)
             apart = z3.Or(apart, across_x, across_y)
         constraint = z3.simplify(z3.Implies(z3.And(a.present, b.present), apart))
         if not z3.is_true(constraint):

@@ -24,7 +24,7 @@ step                           what the block does there
 tracks (``block/tracks.tcl``)  vertical layers on x = 0.48k and horizontal layers on y = 0.42k
                                from the die origin, which the core origin shares
 floorplan                      ``block/shifter_column.tcl`` fences the shifters in an exclusive
-                               region over the core's first 12.96 um, one a row, and fixes the
+                               region over the core's first 12.00 um, one a row, and fixes the
                                cell that each drives right beside the column in the same row
 power (``block/pdn.tcl``)      VDD and VSS on the kit's Metal1 rails, joined by Metal4 stripes
                                that start 2.4 um past the column, with pins on Metal4
@@ -47,18 +47,18 @@ buffers on ``gate`` and output buffers on ``q``.
 Results
 -------
 
-These come from ``make block`` and
-``signoff run signoff/chb_ref.toml`` on the working tree of the block
-commit, on a machine with 8 cores.
+These come from ``make block-flow`` and
+``signoff run signoff/chb_ref.toml`` on the working tree of the commit that
+resized chb_lsup_dcvs_1 to 25 sites, on a machine with 8 cores.
 
 ===========================  ====================================================
 item                         value
 ===========================  ====================================================
 die                          57.60 by 22.68 um
 cells                        4 chb_lsup_dcvs_1, 4 sg13g2_dlhq_1, 4 sg13g2_buf_1,
-                             3 sg13g2_buf_2, 98 fill cells
-flow wall time               24 s
-routed check                 DRC clean in the kit's deck, LVS 132 devices match
+                             3 sg13g2_buf_2, 102 fill cells
+flow wall time               12 s
+routed check                 DRC clean in the kit's deck, LVS 144 devices match
 ===========================  ====================================================
 
 The fault ``tests/faults/vddl_strap_dropped.patch`` leaves out the strap of
@@ -73,7 +73,8 @@ Pin access
 ``make pinaccess`` compares the detailed router's access points on our cells
 with the independent checker's, into ``reports/pin_access_block.md``. The
 router keeps one set of points for each orientation in which the block
-places a cell, so the checker's points are taken in both. They agree on A,
-with 22 points. On X the router adds one point in each orientation at
-x = 9.60 um, centred on a Metal1 shape off the y = 0.42k tracks, which the
-checker does not search, so it finds 6 points to the checker's 4.
+places a cell, so the checker's points are taken in both. They agree on X,
+with 14 points. On A the router finds 6 points to the checker's 4: in each
+orientation it adds one at x = 5.28 um, on the crossings at y = 1.68 and
+2.10 um, where the checker finds no room for the via and its pad. We have
+not found which of the two is right there.

@@ -50,48 +50,53 @@ put one added point 7.8 % off signoff's run.
 chb_lsup_dcvs_1
 ---------------
 
-These figures come from ``make lib`` and from
-``signoff run signoff/chb_ref.toml --only logic,liberty,arcs,rebuilt`` on
-the working tree that became the characterisation commit, on a machine with
-8 cores.
+These figures come from ``python3 -m char signoff/chb_ref.toml`` and from
+``signoff run signoff/chb_ref.toml`` on the working tree that became the
+commit of the 25-site cell, on a machine with 8 cores.
 
-=================  ==============================  ============================
-corner             VDDL driver slew, rise / fall   A's index
-=================  ==============================  ============================
-typ_1p20V_25C      7.47 / 12.32 ns                 0.0186 to 24.65 ns
-slow_1p08V_125C    11.26 / 20.36 ns                0.0186 to 40.72 ns
-=================  ==============================  ============================
+=================  ==============================  ============================  ==========================================
+corner             VDDL driver slew, rise / fall   A's index                     points added where a table bent
+=================  ==============================  ============================  ==========================================
+typ_1p20V_25C      7.79 / 12.80 ns                 0.0186 to 25.59 ns            slews 0.378, 1.26, 4.20 and 14.01 ns,
+                                                                                 load 0.004837 pF
+slow_1p08V_125C    12.22 / 24.30 ns                0.0186 to 48.59 ns            slews 6.80 and 25.22 ns, load 0.004837 pF
+=================  ==============================  ============================  ==========================================
 
-No table bent enough to add a point at either corner. The characterisation
-made 174 ngspice runs in 9 s on 8 workers. signoff's arcs check passed every
-item at both corners. Its largest difference from our tables was 0.65 %, the
-falling slew at slow_1p08V_125C (2459 ps in the table, 2475 ps in its run).
-Delays agreed within 0.62 %, the input capacitance and the energies within
-0.4 %, and leakage within 0.1 %.
+The characterisation made 236 ngspice runs in 50 s on 8 workers, beside
+other runs. signoff's arcs check passed every item at both corners. Its
+largest difference from our tables was 0.85 %, the falling slew at
+typ_1p20V_25C (1186 ps in the table, 1176 ps in its run). Delays agreed
+within 0.3 %, the energies within 0.7 % and leakage within 0.1 %, and the
+input capacitance lay inside the range of signoff's runs at both corners. The 27-site cell's library, with every gate at
+0.13 um, is in commit 087936e.
 
 chb_lsup_wcm_1
 --------------
 
-These figures come from ``make lib`` and from
-``signoff run signoff/chb.toml`` on the working tree that became the
-commit of chb_lsup_wcm_1, on a machine with 8 cores.
+These figures come from ``python3 -m char signoff/chb.toml`` and from
+``signoff run signoff/chb.toml`` on the working tree that became the commit
+of the 28-site cell, on a machine with 8 cores.
 
 =================  ==============================  ============================  ================================
 corner             VDDL driver slew, rise / fall   A's index                     points added where a table bent
 =================  ==============================  ============================  ================================
-typ_1p20V_25C      8.18 / 13.93 ns                 0.0186 to 27.85 ns            slew 15.14 ns, load 0.004837 pF
-slow_1p08V_125C    12.95 / 25.04 ns                0.0186 to 50.08 ns            none
-slow_1p08V_m40C    1959 / 3747 ns                  0.0186 to 7494 ns             none
+typ_1p20V_25C      7.47 / 12.80 ns                 0.0186 to 25.6 ns             slew 14.02 ns
+slow_1p08V_125C    11.16 / 25.53 ns                0.0186 to 51.05 ns            slew 26.39 ns
+slow_1p08V_m40C    1812 / 3254 ns                  0.0186 to 6508 ns             slews 267.6 and 2246 ns
 =================  ==============================  ============================  ================================
 
-The characterisation made 276 ngspice runs in 91 s on 8 workers, most of
-the time at the cold corner. signoff's arcs check passed every item at the
-three corners. Its delays and slews at grid points agreed within 0.5 %, and
-at the added points its own runs spanned our values. Leakage agreed within
-0.7 %. Our rise plus fall energies are 4 to 27 % above signoff's, because
-our window also holds the mirror's slow settling after the output has
-switched, which signoff's shorter window leaves out. That is inside the
-check's factor of 1.35, but closer to it than any other figure.
+The characterisation made 289 ngspice runs in 358 s on 8 workers, beside a
+sizing sweep on six of them, most of the time at the cold corner. signoff's
+arcs check passed every item at the three corners. Its largest difference at
+a grid point was 4.0 %, the falling delay at typ_1p20V_25C with a 2.30 ns
+input slew and 23.4 fF (6877 ps in the table, 7164 ps in its run), where
+the 30-site cell's largest was 0.5 %. The other delays and slews agreed
+within 1.9 %. Leakage agreed within 0.8 %, and the input capacitance lay
+inside the range of signoff's runs at typ and slow-hot and 6 % over their
+highest value at the cold corner. Our rise plus fall energies are 6 to 14 % above
+signoff's, because our window also holds the mirror's slow settling after
+the output has switched, which signoff's shorter window leaves out. Both
+stand inside the check's bounds, the falling delay closest to its bound.
 
 The shifter bench
 -----------------
@@ -127,7 +132,8 @@ has edges of about 11 ps, which fall between the bench's time points, 25 ps
 apart at 10 MHz, and its energy reads 15 % low. The model in the table uses
 10 kOhm switches, whose edges take about 1 ns, as a shifter's do.
 
-On the schematic of chb_lsup_dcvs_1 at the typical corner, the bench's delays
-and static powers agree with those of the sizing deck
-(``cells/chb_lsup_dcvs_1/sizing``), an independent deck, within 0.01 ns and
-1 pW, and a test in ``tests/test_bench.py`` holds them there.
+On the first sizing's schematic of chb_lsup_dcvs_1 at the typical corner,
+the bench's delays and static powers agree within 0.01 ns and 1 pW with the
+decks that the first sizing used, which have their own sources, time step
+and measures. ``tests/test_bench.py`` runs both on that schematic, kept with
+the decks in ``tests/cases/bench``.

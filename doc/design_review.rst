@@ -3,7 +3,7 @@ Design review
 
 Three reviewers read the plan, *channelbridge architecture*, before any design work, and reported only faults that they could show with a failing case. Their merged findings, R1 to R10, are in *Design review of the architecture*, and the plan was fixed before the first cell was drawn. This table is the project's copy. For each finding it names the test or run in this repository that covers it, and the part of the work that brings that test where it does not exist yet.
 
-The parts are the generator issue (the generator, chb_lsup_dcvs_1 and its sign-off configuration), the characterisation issue (Liberty and the benches), the reference row block issue (``block/refrow``), and the later cells. chb_lsup_dcvs_1 is now generated and characterised, and ``signoff run signoff/chb_ref.toml`` runs every check on it: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, routed on the reference row block, rebuilt, and the two faults. The reference row block passes the routed check, and only the specification rows that the extracted cell misses stay on the pending list.
+The parts are the generator issue (the generator, chb_lsup_dcvs_1 and its sign-off configuration), the characterisation issue (Liberty and the benches), the reference row block issue (``block/refrow``), and the later cells. chb_lsup_dcvs_1 is generated, characterised and, since it was resized with its gate lengths free, signed off: ``signoff run signoff/chb_ref.toml`` ends SIGNOFF PASS with drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, routed on the reference row block, rebuilt, and the two faults.
 
 Findings of the first review
 ----------------------------
@@ -31,7 +31,7 @@ Findings of the first review
      - At 0.36 V and -40 C the ss NMOS loses most of its current while the PMOS on VDD does not, so a DCVS shifter sized at the typical and slow-hot corners stops converting. The plan's slow corner was the fast end for VDDL logic.
      - high
      - A third, cold corner for every cell but the reference, with a slower bench input there. chb_lsup_dcvs_1 keeps a two-corner specification in its own configuration, and the study reports where it stops.
-     - ``signoff/chb.toml`` holds chb_lsup_wcm_1 at all three corners, with Liberty for each and the shifter bench at 100 kHz at the cold corner, and the cell meets its cold rows after extraction (1566 ns against 2500 ns). The locked limits of ``signoff/chb_ref.toml`` name the two corners of the reference cell. The study comes later.
+     - ``signoff/chb.toml`` holds chb_lsup_wcm_1 at all three corners, with Liberty for each and the shifter bench at 100 kHz at the cold corner, and the cell meets its cold rows after extraction (297 ns against 2500 ns, and 460 ns with VDD at 1.32 V). The locked limits of ``signoff/chb_ref.toml`` name the two corners of the reference cell. The study comes later.
    * - R4
      - Asking z3 for the minimum width under a resource limit returned unknown on a model that was sat at a fixed width, so a build that fails on unknown would fail cells that have a layout.
      - high
@@ -51,7 +51,7 @@ Findings of the first review
      - The plan's estimate of the shifter's width left out sizing. A DCVS needs far more pull-down than the side zones hold, and a down-shifter driving the channel's load needs many island fingers.
      - medium
      - Each shifter is sized in ngspice at its worst corner before it is drawn, and its area is compared with the kit's from the measured widths. The down-shifter's bench load lies in the VDDL domain.
-     - For chb_lsup_dcvs_1, the sizing deck and its table in *chb_lsup_dcvs_1 sizing* are committed with the cell. The datasheet in ``doc/datasheets`` compares its area with sg13g2_buf_1's and sg13g2_dlhq_1's. After extraction the cell misses its delay rows, and the sizes tried on the extracted netlist are in the same sizing document.
+     - For chb_lsup_dcvs_1, the sizing deck and its table in *chb_lsup_dcvs_1 sizing* are committed with the cell. The datasheet in ``doc/datasheets`` compares its area with sg13g2_buf_1's and sg13g2_dlhq_1's. The 27-site cell missed its delay rows after extraction. The resized cell meets them, and its sizing folds each device as the generator does and compares one point with the extracted cell.
    * - R8
      - Vertical tracks on the half-site offset miss most of the kit's signal pins, and the platform's stock track file matches neither grid.
      - medium
@@ -71,7 +71,7 @@ Findings of the first review
 Findings of the second review
 -----------------------------
 
-A second reading of the plan against the specification found four cases (S1 to S4), the first floorplan of chb_lsup_dcvs_1 showed that the plan's area estimate was wrong (S5), and a further review of those fixes found five more faults (S6 to S10). *Design review of the architecture*, section Second round, gives them in full. Each fix is in the plan and in the locked limits, which ``signoff/chb_ref.limits.toml`` and ``signoff/chb.limits.toml`` copy unedited. The runs named below as done are the sizing runs of *chb_lsup_dcvs_1 sizing*. No layout, bench or block exists yet, so no other check below has run.
+A second reading of the plan against the specification found four cases (S1 to S4), the first floorplan of chb_lsup_dcvs_1 showed that the plan's area estimate was wrong (S5), and a further review of those fixes found five more faults (S6 to S10). *Design review of the architecture*, section Second round, gives them in full. Each fix is in the plan and in the locked limits, which ``signoff/chb_ref.limits.toml`` and ``signoff/chb.limits.toml`` copy unedited. The figures named below come from ``signoff sim`` and ``signoff run`` on the extracted cells after both shifters were resized with their gate lengths free.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,7 @@ A second reading of the plan against the specification found four cases (S1 to S
      - The corners lower VDD and VDDL together, yet the two supplies move independently. VDDL at its low end with VDD at its high end gives the cross-coupled PMOS more drive and the subthreshold pull-down none.
      - high
      - Conversion rows at VDD 1.32 V at the slow corners for every up-shifter and for chb_lscelem_1, and at slow_1p08V_125C for chb_lsup_dcvs_1. Benches take VDD from the corner.
-     - The ``converts_vdd_max`` rows of the locked limits. chb_lsup_wcm_1 meets them after extraction, with vddl_min 315 mV at slow-hot and 335 mV at slow-cold with VDD 1.32 V. For chb_lsup_dcvs_1 the sizing run on the schematic at ss, 125 C, VDD 1.32 V gave vddl_min 338 mV against the 360 mV row, but the shifter bench finds that the extracted cell does not convert there at VDDL 0.36 V, and the row stays pending with that figure.
+     - The ``converts_vdd_max`` rows of the locked limits. Both shifters meet them after extraction: chb_lsup_wcm_1 with vddl_min 276 mV at slow-hot and 302 mV at slow-cold with VDD 1.32 V, and chb_lsup_dcvs_1 with 325 mV at slow-hot with VDD 1.32 V, where its 0.13 um predecessor did not convert.
    * - S3
      - With VDDL up and VDD at 0 V, a down-shifter whose first inverter sits on VDD drives its VDDL output high, and the always-on sender reads that as ack.
      - high
@@ -116,12 +116,12 @@ A second reading of the plan against the specification found four cases (S1 to S
      - The edge gap of a shifter grows with the supply pair and can change sign, so a req edge chosen from the nominal pairs can arrive before a data bit.
      - high
      - Delay rows at VDD 1.32 V, the lead taken from the worst point of the supply box, and a SPICE check of a req and data pair at the VDD-max pair.
-     - The ``delay_vdd_max`` rows and the block bench. chb_lsup_wcm_1 meets them after extraction, with 15.7 ns at slow-hot and 1684 ns at slow-cold with VDD 1.32 V. For chb_lsup_dcvs_1 the sizing run on the schematic at ss, 125 C, VDD 1.32 V gave tpd 20.52 ns against the 25 ns row. The extracted cell does not convert there, so the row is pending. The block bench stands on the pending list as ``case:data_req_skew``.
+     - The ``delay_vdd_max`` rows and the block bench. Both shifters meet them after extraction: chb_lsup_wcm_1 with 10.5 ns at slow-hot and 460 ns at slow-cold with VDD 1.32 V, and chb_lsup_dcvs_1 with 12.2 ns at slow-hot with VDD 1.32 V. The block bench stands on the pending list as ``case:data_req_skew``.
    * - S8
      - With VDDL at 0 V and VDD ramped up, a shifter's latch can settle with X high, so the core sees req on both channels and raises ack into a dead domain.
      - high
      - Isolation AND gates with a core-side enable on every shifted line of the block, the supply order in every datasheet, and a stretch row for shifters that hold X low by themselves.
-     - The ``power_up_goal`` rows and the block bench with VDDL off. The sizing run of chb_lsup_dcvs_1 on the schematic settled X below 1 mV at all five MOS corners, but the shifter bench on the extracted cell gives 1199.6 mV at typ_1p20V_25C and under 1 uV at slow_1p08V_125C (*chb_lsup_dcvs_1* datasheet), so the drawn cell does not hold X low by itself. chb_lsup_wcm_1 holds X within 0.002 mV of 0 V at its three corners after extraction and meets its power-up goal.
+     - The ``power_up_goal`` rows and the block bench with VDDL off. The 27-site chb_lsup_dcvs_1 settled with X at 1199.6 mV at typ_1p20V_25C after extraction. The resized cell holds X below 0.001 mV at its two corners and at the five MOS corners after extraction, and chb_lsup_wcm_1 below 0.005 mV, so both meet their power-up goals.
    * - S9
      - A correct down-shifter prints vdd_off_mv near 0.1 mV, which signoff takes for a missing unit prefix against a 36 mV limit.
      - medium
@@ -132,3 +132,43 @@ A second reading of the plan against the specification found four cases (S1 to S
      - medium
      - A locked cycle row for the block, 100 ns at typ and slow-hot, 10 us cold.
      - ``channelbridge_cycle`` and ``channelbridge_cycle_cold``, pending until the block and its handshake bench exist.
+
+Findings of the third review
+----------------------------
+
+The shifters' extracted figures and an operating-point sweep of the kit's models over gate length changed the sizing method, and the plan gained the circuits of the remaining central cells and the first version of the block. One reviewer read the whole plan against the requirements and found five cases, T1 to T5, which *Design review of the architecture*, section Third round, gives in full. The figures named below as met come from ``signoff sim`` on the extracted cells of the gate-length issue and from the sizing runs of *chb_lsup_dcvs_1 sizing* and *chb_lsup_wcm_1 sizing*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - Long pull-down gates leak more when off. A DCVS stand-in with 4 um by 1 um pull-downs draws about 1.4 nW mean static power at typ, over the 1000 pW row that also binds chb_lsup_wcm_1 and chb_lsup_lk_1.
+     - high
+     - Each sizing holds the static row at typ as a constraint beside the cold corner, and an off device with VDD on its drain is stacked or kept near the length with the best ratio of on-current to off-current.
+     - ``benches/sizing.py`` judges every size against the cell's locked rows, the static row included, and ``tests/test_sizing.py`` tests that summary. The sizing runs show the trade: chb_lsup_dcvs_1 with both pull-downs at 0.50 um leaks over 1000 pW, and chb_lsup_wcm_1 with its pull-downs at 1 um and the first mirror ratio draws 1100 to 1900 pW. The extracted cells meet the row with 366 pW and 518 pW, and each sizing file's comparison point gives the same static power on the folded schematic to within 0.1 %. chb_lsup_lk_1 comes with its own issue.
+   * - T2
+     - A block whose channels both use one up-shifter leaves the other out, and signoff's routed check asks that the block use every cell of the configuration.
+     - high
+     - Channel 0 shifts through chb_lsup_wcm_1 and channel 1 through chb_lsup_lk_1.
+     - signoff's routed check on ``signoff/chb.toml`` and the block's bench, which come with the channelbridge block. It stands on the pending list as ``block:channelbridge``.
+   * - T3
+     - A shifter that powered up with X high flips only near its own lowest converting VDDL, so an isolation enable raised at "VDDL good" passes a phantom req at the cold corner.
+     - high
+     - The enable is set only once VDDL is good and every shifted req reads 0, and then holds.
+     - The block's bench with VDDL ramped from 0 V and every shifter started at X = 1, which comes with the channelbridge block. Both resized shifters now hold X below 0.01 mV after power-up at the five MOS corners, the extracted chb_lsup_dcvs_1 included, but the enable does not rely on that.
+   * - T4
+     - chb_celem_r_1 raises Y when R falls with A and B high, which an "R to Y falling" list lacks, and no edge of P makes chb_acelem_1's Y fall, so an "each input, both edges" list names an arc that cannot be measured.
+     - medium
+     - R to Y on both edges for chb_celem_r_1, P to Y rising only for chb_acelem_1, and specify blocks that follow the Liberty arcs.
+     - signoff's logic, liberty and arcs checks on both cells, which come with the C-element issue.
+   * - T5
+     - A fault that patches the generator's model makes every cell's z3 question new, and the re-solves with the build's own do not fit two cores in 60 minutes beside characterisation.
+     - medium
+     - Each fault's build remakes its target cell alone, and the dropped constraint is planted where it binds in the smallest cell.
+     - The faults check and CI's wall time on two cores. The VDDL-contact fault already remakes chb_lsup_wcm_1 alone. The dropped-constraint fault still remakes every cell with ``make cells``; moving it to the smallest cell comes with the C-element issue, and building cells in parallel and asking each question once with the CI issue.

@@ -37,7 +37,14 @@ on Metal2 straight into the VDDL foot, which with the stripe is VDDL's rail.
 
 Every pair of shapes on Metal1, Metal2 and GatPoly keeps its rule's spacing
 (M1.e next to the rails), unless the two are of one net and overlap across a
-whole wire width, so that no neck or notch forms. Poly keeps Gat.d from every
+whole wire width, so that no neck or notch forms. Two trunks of one net that
+merge side by side stay within 0.30 um together (M1.e.w), because a wider
+line asks M1.e of every trunk that runs more than 1 um beside it. The resized
+chb_lsup_dcvs_1 first came back with two X trunks merged 0.325 um wide and
+the A trunk 0.21 um below them, which the kit's deck flagged. A strip stays
+within the rails' outer edges. The same build had drawn one strip 0.19 um
+past the VSS rail, where signoff's abutment array put it beside the mirrored
+row's Metal1. Poly keeps Gat.d from every
 active but the one it gates, gate contacts keep Cnt.b from each other, and
 Via1 on one net keep V1.b. Metal1 and poly keep half a spacing from the
 cell's sides, and Metal2 keeps Mn.b from the sides and half of Mn.b from the
@@ -91,76 +98,68 @@ gate contact of their own.
 chb_lsup_dcvs_1
 ---------------
 
-The sized netlist (*chb_lsup_dcvs_1 sizing*) has 19 fingers, five of them in
-the VDDL island. We asked the model about the floorplans below, each with
-seed 1, on 2026-12-19, with the model of this page. The first group kept MN1
-and MN2 together in the band over the island, and every width from 26 to 34
-sites came back ``unsat`` within 25 million of a 400 million rlimit, or
-``unknown`` at that limit. Two causes showed in unsat cores. MN2 folded by
-default into four fingers of 1.125 um, whose gate contact then had no room
-under the VDD rail, and nine NMOS columns over the island left too few
-heights for the trunks of N, NB, VSS, A and AN. With MN2 in five fingers
-under the VDDH PMOS and MNI and MN1 over the island, the model answered
-``sat``.
+The cell was first sized with every gate at 0.13 um and drawn at 27 sites.
+That floorplan search is in commit 087936e. The resized netlist
+(*chb_lsup_dcvs_1 sizing*) has 18 fingers, five of them in the VDDL island,
+with 0.20 um pull-downs, a 1 um MP1 and a 2 um MP2. We asked the model about
+the floorplans below with seed 1 on 2026-12-20. The rows above the line came
+from the model before the trunk and strip rules of *Routing*, the last row
+from the model of this page.
 
-==================================================  =====  ========  ================
-floorplan                                           sites  answer    rlimit used
-==================================================  =====  ========  ================
-MNI MN1 MN2 over the island, MNO right              26-34  unsat or  up to 400 million
-                                                           unknown
-MNI MN1 over the island, MN2 MNO under the VDDH     40     sat       289 million
-same                                                38     sat       229 million
-same                                                36     sat       285 million
-same                                                34     sat       365 million
-same                                                32     sat       206 million
-same                                                28     sat       367 million
-same                                                27     sat       243 million
-same                                                26     placement overruns the lower right row
-==================================================  =====  ========  ================
+==========================================================  =====  =========================  ============
+floorplan                                                   sites  answer                     rlimit used
+==========================================================  =====  =========================  ============
+as drawn at 27 sites, lower PMOS row at 1.52 um             27     placement overruns the     --
+                                                                   lower PMOS row
+as drawn, lower PMOS row at 1.35 um                         27     sat                        262 million
+as drawn, lower PMOS row at 1.02 um                         27     sat                        306 million
+as drawn, lower PMOS row at 0.87 um                         26     MPO and MP2 nearer than    --
+                                                                   Act.b
+MPO in two fingers, lower PMOS row at 0 or 0.87 um          26     sat                        331 and 187
+                                                                                              million
+MPO in two fingers, MNO over the island, MN2 alone under    26     sat                        179 million
+the VDDH PMOS, lower PMOS row at 0
+same, lower PMOS row at 0 or 0.30 um                        25     sat                        248 and 258
+                                                                                              million
+same                                                        24     placement overruns the     --
+                                                                   lower right row
+----------------------------------------------------------  -----  -------------------------  ------------
+same, lower PMOS row at 0.30 um                             25     sat                        238 million
+==========================================================  =====  =========================  ============
 
-The rows from 40 to 32 sites came from the model before two later changes
-(Metal2 a whole Mn.b above the VSS edge, and the VDDH tap's end off the site
-grid). The 28 and 27-site rows come from the final model, the 27-site one
-from ``python3 -m cellgen.widths``, which also found 26 sites too narrow for
-the placement. We commit 27 sites (12.96 um, 49.0 um2), against 7.26 um2 for
-sg13g2_buf_1 and 30.84 um2 for sg13g2_dlhq_1, with an rlimit of 500 million,
-of which the build's solve uses 242.5 million. The cell is 1.6 times the area of
-sg13g2_dlhq_1, against an estimate of under 30 sites in the plan. The island
-and its two 1.80 um margins set most of it.
+With MPO in two fingers of 0.50 um, MP2's 0.15 um finger runs beneath MPO
+and MP1, and with MNO over the island MN2's four fingers alone set the lower
+right row. We commit 25 sites (12.00 um, 45.36 um2), two sites less than the
+0.13 um cell, against 7.26 um2 for sg13g2_buf_1 and 30.84 um2 for
+sg13g2_dlhq_1, with an rlimit of 500 million.
 
 chb_lsup_wcm_1
 --------------
 
-The sized netlist (*chb_lsup_wcm_1 sizing*) has 20 fingers, five of them in
-the VDDL island, and follows the rows of chb_lsup_dcvs_1: MNI and MN1 over
-the island, MN2 and MNO under the VDDH PMOS, MPO and MP1 in the upper PMOS
-row and MP3 and MP2, which share S, in the lower one. Its short PMOS stand
-in both PMOS rows at once, so the lower row must start clear of the upper
-row's columns. We asked the model with seed 1, on 2026-12-20, with the
-model of this page. Widths that the placement refused are not asked.
+The cell was first sized with every gate at 0.13 um and drawn at 30 sites
+(commit 087936e has that search). The resized netlist (*chb_lsup_wcm_1
+sizing*) has 14 fingers, five of them in the island: its pull-downs are one
+finger each, at 0.30 and 0.50 um. MNI and MN1 stand over the island, MN2 and
+MNO under the VDDH PMOS. We asked the model with seed 1 on 2026-12-20, above
+the line with the model before the trunk and strip rules of *Routing*.
 
-=================================================  =====  ===========================  ================
-lower PMOS row offset, lower right row offset      sites  answer                       rlimit used
-=================================================  =====  ===========================  ================
-1.60 um, 1.80 um                                   27-40  unsat                        under 60 million
-3.00 um, 1.80 um                                   34     unknown                      500 million
-2.60 um, 1.80 um or 2.60 um                        32     unsat                        under 75 million
-3.20 um, 2.60 um                                   32     unsat                        45 million
-3.20 um, 1.80 um                                   32     sat                          555 million
-3.80 um, 1.80 um                                   32     sat                          190 million
-3.80 um, 2.60 um                                   32     sat                          456 million
-3.40 to 3.80 um, 1.80 um                           31     sat                          338 to 435 million
-3.40 um, 1.80 um                                   30     sat                          473 million
-3.30 um, 1.80 um                                   30     sat                          330 million
-3.50 um or 3.80 um, 1.80 um                        30     placement overruns the lower
-                                                          PMOS row
-=================================================  =====  ===========================  ================
+==================================================================  =====  =========================  ============
+floorplan                                                           sites  answer                     rlimit used
+==================================================================  =====  =========================  ============
+the 30-site rows, lower PMOS row at 2.50 um                         30     sat                        189 million
+PMOS rows stacked, MPO in two fingers and MP2 in three, 36 orders   26     unsat                      under 8 million
+and offsets
+MPO and MP1 share VDD above, MP3 and MP2 share S below, at 1.70 um  29     sat                        667 million
+MPO and MP1 share VDD above, MP2 and MP3 share S below, at 1.70 um  28     sat                        315 million
+same                                                                27     placement overruns the     --
+                                                                           lower PMOS row
+------------------------------------------------------------------  -----  -------------------------  ------------
+MPO and MP1 share VDD above, MP2 and MP3 share S below, at 1.70 um  28     sat                        452 million
+==================================================================  =====  =========================  ============
 
-Swapping the two PMOS rows, or moving MP1 down beside MP2, put actives of
-different rows nearer than Act.b, which the placement refuses. We commit
-30 sites (14.40 um, 54.4 um2) with the lower PMOS row at 3.30 um and an
-rlimit of 600 million, of which the build's solve uses 329 million. The staged
-query gives A 3 access points and X 2. At 29 sites the lower PMOS row
-would have to start at 2.75 um or less, where the offsets that we asked at
-32 sites were already unsat.
-
+We did not look into why the stacked PMOS rows are unsat. Each count of
+rlimit used includes the staged access query, which runs after the decision
+question under its own limit, so the 29-site answer could use more than the
+600 million that bounds each question. We commit
+28 sites (13.44 um, 50.80 um2), two sites less than the 0.13 um cell, with
+an rlimit of 600 million.

@@ -46,6 +46,15 @@ VDDH NWell left edge         island + 1.80 NW.b1
 foot reach past the island   0.91 um       half of NW.b1, so that facing feet overlap
 ===========================  ============  =============================================
 
+A cell with an island carries its VDDH NWell across its whole width, 0.24 um
+past both sides, from y = 3.39 um up, the height where the mirrored row's
+NWell begins. Without that band the well's left edge stood inside the row.
+With the resized chb_lsup_dcvs_1, signoff's abutment array then put a
+neighbour's well edge 0.05 um from it across the VDD rail (NW.b), and a
+neighbour's N+ tap 0.145 um from it (NW.d). The band keeps NW.b1 from the
+island top and NW.d from the upper NMOS row, and it overlaps the well of any
+kit cell in the row above, as the kit's own cells do.
+
 Device rows
 -----------
 

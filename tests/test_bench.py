@@ -1,5 +1,8 @@
 """The shifter bench against model cells whose figures follow by hand."""
 
+import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -118,24 +121,38 @@ def test_a_deck_that_ngspice_refuses_fails(tmp_path):
         shifter.transient(shifter.read_cell(broken), corner(tmp_path, broken), 0.4, "cycle")
 
 
-def test_the_bench_agrees_with_the_sizing_deck_on_the_schematic(tmp_path):
-    # The sizing deck (cells/chb_lsup_dcvs_1/sizing) is a second, independent deck. Its README
-    # gives 4.38 and 13.95 ns, and 263 and 298 pW, for the schematic at the typical corner.
-    cdl = Path("cells/chb_lsup_dcvs_1/chb_lsup_dcvs_1.cdl").read_text().splitlines()
-    netlist = tmp_path / "schematic.spice"
-    netlist.write_text("\n".join("X" + line if line.startswith("M") else line
-                                 for line in cdl if not line.startswith("*.PININFO")) + "\n")
+def independent(tmp_path, deck):
+    """RESULT lines of one of the first sizing's decks, run as it ran then."""
+    folder = tmp_path / "independent"
+    folder.mkdir(exist_ok=True)
+    shutil.copyfile(ngspice.spiceinit(), folder / ".spiceinit")
+    shutil.copyfile(f"{CASES}/dcvs_first_sizing.spice", folder / "dut.spi")
+    shutil.copyfile(f"{CASES}/independent_{deck}.sp", folder / f"{deck}.sp")
+    (folder / "corner.inc").write_text(".lib cornerMOSlv.lib mos_tt\n.temp 25\n.param vdd = 1.2\n"
+                                       ".param vddl = 0.4\n.param period = 1e-07\n")
+    done = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1", PDK=ngspice.KIT))
+    found = dict(line.split()[1:3] for line in done.stdout.splitlines() if line.startswith("RESULT "))
+    return {name: float(value) for name, value in found.items()}
+
+
+def test_the_bench_agrees_with_an_independent_deck(tmp_path):
+    # The first sizing's decks measure the same cell with their own sources, steps and measures.
+    netlist = f"{CASES}/dcvs_first_sizing.spice"
     header = tmp_path / "header.spice"
     header.write_text(f".lib {ngspice.kit_models() / 'cornerMOSlv.lib'} mos_tt\n.temp 25\n")
-    typical = shifter.Corner(vdd=1.2, vddl=0.4, freq_hz=1e7, header=str(header), netlist=str(netlist),
+    typical = shifter.Corner(vdd=1.2, vddl=0.4, freq_hz=1e7, header=str(header), netlist=netlist,
                              folder=tmp_path / "run")
     cell = shifter.read_cell(netlist)
     timed = shifter.transient(cell, typical, 0.4, "cycle", timed=True)
     held = shifter.static(cell, typical)
-    assert timed["tpd_lh"] * 1e9 == pytest.approx(4.38, abs=0.01)
-    assert timed["tpd_hl"] * 1e9 == pytest.approx(13.95, abs=0.01)
-    assert held["p_low"] * 1e12 == pytest.approx(263, abs=1)
-    assert held["p_high"] * 1e12 == pytest.approx(298, abs=1)
+    other = {**independent(tmp_path, "tran"), **independent(tmp_path, "static")}
+    assert timed["tpd_lh"] * 1e9 == pytest.approx(other["tpd_lh"] * 1e9, abs=0.01)
+    assert timed["tpd_hl"] * 1e9 == pytest.approx(other["tpd_hl"] * 1e9, abs=0.01)
+    assert held["p_low"] * 1e12 == pytest.approx(other["static_low"] * 1e12, abs=1)
+    assert held["p_high"] * 1e12 == pytest.approx(other["static_high"] * 1e12, abs=1)
+    # The first sizing's README gave 4.38 and 13.95 ns for this cell, so the slow edge is the falling one.
+    assert other["tpd_hl"] * 1e9 == pytest.approx(13.95, abs=0.01)
 
 
 # A listed miss: the bench sums the supplies' power over its saved time points, 25 ps apart at

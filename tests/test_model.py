@@ -134,6 +134,35 @@ def test_metal1_spacing_holds_where_a_trunk_may_move(template):
     assert trunks_stacked(template, space - model.GRID) == z3.unsat
 
 
+def merged_trunks(template, rise):
+    """The inverter with two via-wide Y trunks, the second rise nm above the first, side by side in x."""
+    circuit, config = case("inverter", width=4)
+    cell = model.CellModel(circuit, config, template)
+    first, second = cell.trunks["Y"][0], cell.trunks["Y"][1]
+    overlap = 4 * template.m1_half
+    cell.add(second["used"], first["wide"], second["wide"], second["y"] - first["y"] == rise,
+             second["lo"] + overlap < first["hi"], first["lo"] + overlap < second["hi"])
+    cell.solver.set("rlimit", config["rlimit"])
+    return cell.solver.check()
+
+
+def test_trunks_of_one_net_merge_no_wider_than_m1e_w(template):
+    # Two 0.21 um trunks make a line of 0.21 um plus the rise.
+    widest = template.rules.nm("M1.e.w") - 2 * template.trunk_half
+    assert merged_trunks(template, widest) == z3.sat
+    assert merged_trunks(template, widest + model.GRID) == z3.unsat
+
+
+@pytest.mark.parametrize("limit, answer", [(0, z3.sat), (model.GRID, z3.unsat)])
+def test_no_strip_reaches_past_the_rails(template, limit, answer):
+    circuit, config = case("inverter")
+    cell = model.CellModel(circuit, config, template)
+    term = next(term for term in cell.terminals if term.net == "VSS" and term.kind == "sd")
+    cell.add(term.bottom == -template.rail_half - limit)
+    cell.solver.set("rlimit", config["rlimit"])
+    assert cell.solver.check() == answer
+
+
 def solve_in_a_fresh_process(cell, width):
     """The build's question for a committed cell, asked in a new interpreter as the build asks it.
 

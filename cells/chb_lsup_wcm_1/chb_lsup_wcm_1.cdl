@@ -5,13 +5,13 @@
 
 .SUBCKT chb_lsup_wcm_1 A X VDDL VDD VSS
 *.PININFO A:I X:O VDDL:B VDD:B VSS:B
-MPI AN A VDDL VDDL sg13_lv_pmos m=1 w=2.85u l=130.00n ng=1
+MPI AN A VDDL VDDL sg13_lv_pmos m=1 w=2.85u l=300.00n ng=1
 MNI AN A VSS VSS sg13_lv_nmos m=1 w=900.00n l=130.00n ng=1
-MN1 G AN VSS VSS sg13_lv_nmos m=1 w=2.70u l=130.00n ng=1
-MP1 G S VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-MP2 S S VDD VDD sg13_lv_pmos m=1 w=2.00u l=130.00n ng=1
+MN1 G AN VSS VSS sg13_lv_nmos m=1 w=900.00n l=300.00n ng=1
+MP1 G S VDD VDD sg13_lv_pmos m=1 w=450.00n l=130.00n ng=1
+MP2 S S VDD VDD sg13_lv_pmos m=1 w=1.50u l=130.00n ng=1
 MP3 Q G S VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MN2 Q A VSS VSS sg13_lv_nmos m=1 w=4.50u l=130.00n ng=1
-MPO X Q VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
+MN2 Q A VSS VSS sg13_lv_nmos m=1 w=900.00n l=500.00n ng=1
+MPO X Q VDD VDD sg13_lv_pmos m=1 w=600.00n l=300.00n ng=1
 MNO X Q VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 .ENDS

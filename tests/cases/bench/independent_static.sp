@@ -1,4 +1,4 @@
-* chb_lsup_dcvs_1 static power with A held low and high
+* Independent static deck of the first chb_lsup_dcvs_1 sizing, A held low and high
 
 .include corner.inc
 .include dut.spi

@@ -1,4 +1,4 @@
-* chb_lsup_dcvs_1 transient bench, 0.1 pF on X
+* Independent transient deck of the first chb_lsup_dcvs_1 sizing, 0.1 pF on X
 
 .include corner.inc
 .include dut.spi

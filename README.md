@@ -47,6 +47,7 @@ The specification's limits are locked. `signoff/chb_ref.limits.toml` and `signof
 | `make pinaccess` | counts each pin's Metal2 access points in the built GDS with the independent checker, into `reports/pin_access.md`, and compares them with the router's in the block, into `reports/pin_access_block.md` |
 | `make drc` | runs the kit's DRC deck on each freshly built cell and lists each marker's rule and place, the designer's quick loop |
 | `make widths` | asks the model at each cell's committed width and each narrower one, to find the narrowest that is sat, which we then commit |
+| `python3 -m benches.sizing CELL sweep` | runs the shifter bench on a shifter's schematic, folded as the generator folds it, for each size in `cells/CELL/sizing/sizing.toml`, and judges each by the cell's specification rows |
 | `make clean` | removes `build/` |
 
 `make` never runs `make drc`. A fault planted in the generator must reach `signoff`, and a build that stops on a DRC marker would hide it.
@@ -56,9 +57,9 @@ The specification's limits are locked. `signoff/chb_ref.limits.toml` and `signof
 | path | holds |
 |---|---|
 | `cellgen/` | the generator: rule table, kit envelope, row template, CDL reader, z3 model, GDS and LEF writers, DRC loop and width search |
-| `cells/CELL/` | each cell's CDL schematic, Verilog model, generator input and sizing deck |
+| `cells/CELL/` | each cell's CDL schematic, Verilog model, generator input, and the sizes tried with their results |
 | `char/` | the characteriser, the Liberty writer, and the generators of the specify blocks and datasheets |
-| `benches/` | the shifter bench, which signoff runs at each corner |
+| `benches/` | the shifter bench, which signoff runs at each corner, and the sizing runs built on it |
 | `pinaccess/` | the independent pin-access checker, which imports nothing from `cellgen/` |
 | `block/` | the reference row block, `block/refrow`, and the flow scripts that the project's blocks share: tracks, power grid, shifter column and VDDL straps |
 | `reports/` | short generated reports, such as the pin-access counts |

@@ -12,185 +12,179 @@ chb_lsup_dcvs_1 is the library's conventional up-shifter and its reference cell.
 | VDD | supply | high supply (VDDH) |
 | VSS | ground | |
 
-The chosen sizes are in `../chb_lsup_dcvs_1.cdl`, one line per device with its total W. The layout generator folds them into the fingers below.
+The chosen sizes are in `../chb_lsup_dcvs_1.cdl`, one line per device with its total W. The generator folds them into the fingers below.
 
 | device | W (um) | L (um) | fingers |
 |---|---|---|---|
-| MPI | 2.85 | 0.13 | 5 of 0.57 |
+| MPI | 2.85 | 0.18 | 5 of 0.57 |
 | MNI | 0.64 | 0.13 | 1 |
-| MN1 | 3.60 | 0.13 | 4 of 0.90 |
-| MN2 | 4.50 | 0.13 | 5 of 0.90 |
-| MP1, MP2 | 0.15 | 2.00 | 1 |
-| MPO | 1.00 | 0.13 | 1 |
+| MN1 | 3.60 | 0.20 | 4 of 0.90 |
+| MN2 | 3.60 | 0.20 | 4 of 0.90 |
+| MP1 | 0.15 | 1.00 | 1 |
+| MP2 | 0.15 | 2.00 | 1 |
+| MPO | 1.00 | 0.13 | 2 of 0.50 |
 | MNO | 0.90 | 0.13 | 1 |
 
 ## Bench
 
-`run.sh` measures the CDL as written, and `run.sh sweep` adds every size in `candidates.txt`. Each run gets its own folder under `OUT` (default `/tmp/chb_lsup_dcvs_1_sizing`) with a copy of the kit's `.spiceinit`, and the summary lands in `OUT/summary.txt`. Every ngspice run is single-threaded, and up to `JOBS` (default `nproc`) of them run side by side. The CDL's devices become instances of the kit's `sg13_lv_nmos` and `sg13_lv_pmos` subcircuits, and the models come from `cornerMOSlv.lib` with PDK=ihp-sg13g2.
+`python3 -m benches.sizing chb_lsup_dcvs_1` runs the shifter bench (`benches/shifter.py`) on the CDL at every point that the cell's specification names, and `sweep` adds every size in `sizing.toml`. Each device becomes the fingers that the generator draws in the row that the generator input gives it, with `pre_layout=0` as in the extracted netlist, and each inner net gets the wiring capacitance that `sizing.toml` states. The points and the rows that judge them come from the locked specification, so a size is reported against the same limits as the drawn cell.
 
-X drives 0.1 pF. A is a square wave from 0 V to VDDL with 2 ns edges, and all figures come from the second period.
-
-| corner | models | temperature | VDD | VDDL | input |
+| point | models | temperature | VDD | VDDL | input |
 |---|---|---|---|---|---|
 | typ_1p20V_25C | mos_tt | 25 C | 1.20 V | 0.40 V | 10 MHz |
 | slow_1p08V_125C | mos_ss | 125 C | 1.08 V | 0.36 V | 10 MHz |
-| slow_1p08V_m40C | mos_ss | -40 C | 1.08 V | 0.36 V | 100 kHz |
-| slow_125C_1p32V | mos_ss | 125 C | 1.32 V | 0.36 V | 10 MHz |
+| slow_1p08V_125C@vdd=1.32 | mos_ss | 125 C | 1.32 V | 0.36 V | 10 MHz |
 
-The last line is the slow-hot corner with VDD at its maximum, where the specification holds vddl_min to 360 mV and tpd to 25 ns. The two supplies move independently, and VDD high with VDDL low gives the cross-coupled PMOS the most drive against the pull-down.
+For each size the summary gives the worst value of each row over its points and says which rows and goals it misses. A point where the cell does not convert misses every row measured there. A run that ngspice fails is named, and the sweep exits non-zero once every size is printed. The static row at typ_1p20V_25C is one of the rows, so every size is held to it (third review, T1).
 
-The delays run from A at 50 % of VDDL to X at 50 % of VDD, and tpd is the larger edge. Static power is the power from VDD, VDDL and the input source at the operating point with A held low and held high, and we report the mean. A state in which X does not follow A is reported as a failure rather than as leakage. vddl_min is the lowest VDDL at which X is within 10 % of each rail at the end of each half period, found by bisection between 100 mV and VDD to 5 mV. The column "settled" also asks that N reach within 10 % of each rail by then, so that the next edge starts from a finished state.
+## Why the gate lengths changed
+
+The first sizing kept every gate at 0.13 um, and the 27-site cell drawn from it missed the delay row after extraction (27.6 ns at typ, 42.3 ns at slow-hot) and did not convert at slow-hot with VDD 1.32 V. The folded netlist reproduces that cell closely (row `drawn27` below gives 25.0 and 37.4 ns and no conversion at the VDD-max point), so it is a fair stand-in for the layout. At a VDDL gate voltage the kit's NMOS carries far more current per um at a longer gate (*Circuits of the central cells* in the plan), so the sweeps varied every length.
+
+The first grid varied the lengths of MN1, MN2, MP1 and MP2 at the old widths. Pull-downs at 0.20 to 0.30 um and MP1 at 0.5 to 1 um brought the slow-hot delay from 37 ns to 10 to 15 ns. With both pull-downs at 0.50 um the cell leaks over 1000 pW at typ. With MN1 at 0.20 um, MP1 at 0.5 um misses the VDD-max delay row in five sizes of six, and a 1 um MP2 let X settle high after power-up in two sizes, where a 2 um MP2 never did. The second grid held MN1 and MN2 at 0.20 um and MP2 at 2 um, and varied MP1's length, the island inverter, the output stage and MN2's width.
+
+The chosen size is the second grid's `h1u_b_3p6u` with MPO in two fingers. MN1 and MN2 at 3.60 by 0.20 um carry enough subthreshold current to win against MP1 at VDD 1.32 V. MP1 at 1 um lifts NB faster than the former 2 um, which shortens the falling edge of X, the slower one. MP2 stays at 2 um, so that MN2 pulls N down against a weak device. The island inverter's 0.18 um gates bring the slow-hot delay from 13.8 to 11.7 ns against 0.13 um ones, for 0.25 um more island. MN2 at 3.60 um is as fast as at 4.50 um and saves a finger and 35 pW. The skewed output stage (`o` sizes, MPO 0.5 um and MNO 1.8 um) gains 0.3 ns for a second MNO finger, so we left it out. The static power rises from 209 pW to 366 pW at typ, because a 0.20 um NMOS leaks more than a 0.13 um one. The static goal of 220 pW is missed for that reason, and no size that meets the delay row met it.
 
 ## Results of the chosen size
 
-| figure | typ_1p20V_25C | slow_1p08V_125C | slow_125C_1p32V | limit |
+| figure | typ_1p20V_25C | slow_1p08V_125C | slow-hot, VDD 1.32 V | limit |
 |---|---|---|---|---|
-| tpd_lh | 4.38 ns | 5.92 ns | 7.86 ns | |
-| tpd_hl | 13.95 ns | 20.48 ns | 20.52 ns | |
-| tpd | 13.95 ns | 20.48 ns | 20.52 ns | 25 ns at each, goal 5 ns at typ |
-| static power, A low | 263 pW | 1543 pW | 2227 pW | |
-| static power, A high | 298 pW | 1862 pW | 2559 pW | |
-| static power, mean | 281 pW | 1702 pW | 2393 pW | 1000 pW at typ, goal 220 pW |
-| vddl_min | 371 mV | 326 mV | 338 mV | 400 mV at typ, 360 mV at each slow point, goal 300 mV at typ |
+| tpd_lh | 2.94 ns | 3.79 ns | 4.28 ns | |
+| tpd_hl | 8.73 ns | 11.65 ns | 10.87 ns | |
+| tpd | 8.73 ns | 11.65 ns | 10.87 ns | 25 ns at each, goal 5 ns at typ |
+| static power, mean | 366 pW | 3577 pW | 4936 pW | 1000 pW at typ, goal 220 pW |
+| vddl_min | 356 mV | 312 mV | 325 mV | 400 mV at typ, 360 mV at each slow point, goal 300 mV at typ |
+| internal energy | 55.3 fJ | 43.8 fJ | 96.5 fJ | goal 30 fJ at typ |
 
-Every specified limit is met, the VDD-max point included, so the VDD-max rows did not call for a new size. The three goals are not met: tpd is 14 ns, the static power is 281 pW and vddl_min at typ is 371 mV.
-
-## Power-up
-
-`run.sh powerup` holds VDDL and A at 0 V, ramps VDD from 0 V to 1.20 V in 10 us at 25 C, and reads X at 100 us with 0.1 pF on it.
-
-| MOS corner | X at 100 us |
-|---|---|
-| tt | 0.0 mV |
-| ss | 0.0 mV |
-| ff | 0.0 mV |
-| sf | 0.0 mV |
-| fs | 0.0 mV |
-
-X settles low at every MOS corner, below 1 uV in each run, so this size meets the power-up goal of 108 mV in the schematic run. With VDDL at 0 V, MN1 and MN2 are both off, and the latch falls to the side that the larger leakage of MN2 (4.50 um against 3.60 um for MN1) pulls down. N goes low, MP1 lifts NB to VDD, and the output inverter holds X at 0 V. A copy of the deck with a 100 ns ramp, run by hand at tt, ss and sf, gave the same state. The balance rests on the MN1 to MN2 ratio, so a resize that evens them must rerun this table. The plan reports a simulated DCVS that settles high at tt, ss and sf. We did not run that circuit, and this size does not behave so.
+Every specified limit is met with more than half the delay row to spare. The goals of delay, static power, vddl_min and energy are not met.
 
 ## Sizes tried
 
-Every size keeps MP1 and MP2 at 0.15/2.00 um (except size4), MNO at 0.90 um and all other L at 0.13 um.
+Each line gives tpd at the three points, and the static power, the highest vddl_min over the points, the internal energy at typ and the highest power-up level of X over the points. `drawn27` is the 27-site cell as drawn before this sizing, and its power-up figures are left out because one point does not convert. "run failed" marks a run that ngspice ended with a gmin-stepping warning, which the bench takes as a failed simulation.
 
-| size | MPI | MNI | MN1 | MN2 | MP1, MP2 W/L | MPO |
-|---|---|---|---|---|---|---|
-| size1 | 0.57 | 0.45 | 3.60 | 3.60 | 0.15/2.00 | 2.00 |
-| size2 | 0.57 | 0.45 | 3.60 | 3.60 | 0.15/2.00 | 1.00 |
-| size3 | 0.57 | 0.45 | 5.40 | 5.40 | 0.15/2.00 | 1.00 |
-| size4 | 0.57 | 0.45 | 5.40 | 5.40 | 0.15/1.00 | 1.00 |
-| size5 | 1.71 | 0.45 | 3.60 | 3.60 | 0.15/2.00 | 1.00 |
-| size6 | 1.71 | 0.45 | 3.60 | 5.40 | 0.15/2.00 | 1.00 |
-| size7 | 1.71 | 0.30 | 3.60 | 5.40 | 0.15/2.00 | 1.00 |
-| size8 | 1.71 | 0.90 | 3.60 | 5.40 | 0.15/2.00 | 1.00 |
-| size9 | 1.71 | 0.90 | 2.70 | 5.40 | 0.15/2.00 | 1.00 |
-| size10 | 2.28 | 0.90 | 3.60 | 5.40 | 0.15/2.00 | 1.00 |
-| size11 | 2.28 | 0.64 | 3.60 | 4.50 | 0.15/2.00 | 1.00 |
-| size12 | 2.85 | 0.64 | 3.60 | 5.40 | 0.15/2.00 | 1.00 |
-| chosen | 2.85 | 0.64 | 3.60 | 4.50 | 0.15/2.00 | 1.00 |
+| size | tpd typ (ns) | tpd slow (ns) | tpd slow, 1.32 V (ns) | static (pW) | vddl_min (mV) | energy (fJ) | power-up X (mV) |
+|---|---|---|---|---|---|---|---|
+| chosen | 8.73 | 11.65 | 10.87 | 366 | 356 | 55.3 | 0.0 |
+| drawn27 | 24.97 | 37.42 | no conversion | 209 |  | 136.5 |  |
+| g200_200_500n_1u | 9.00 | 12.55 | 24.92 | 396 | 384 | 122.0 | 0.0 |
+| g200_200_500n_2u | 10.07 | 11.82 | 35.22 | 402 | 384 | 139.1 | 0.0 |
+| g200_200_1u_1u | 10.28 | 14.76 | 14.62 | 398 | 352 | 78.4 | 0.0 |
+| g200_200_1u_2u | 9.73 | 14.00 | 13.18 | 404 | 356 | 63.1 | 0.0 |
+| g200_200_2u_1u | 12.65 | run failed | 18.17 | 404 |  | 80.6 |  |
+| g200_200_2u_2u | 11.98 | 17.99 | 16.21 | 410 | 333 | 59.2 | 0.0 |
+| g200_300_500n_1u | 11.28 | 10.85 | 31.61 | 586 | 384 | 165.1 | 0.0 |
+| g200_300_500n_2u | 13.04 | 10.37 | 41.97 | 592 | 384 | 185.5 | 0.0 |
+| g200_300_1u_1u | 9.26 | 12.86 | 12.16 | 589 | 356 | 93.6 | 0.0 |
+| g200_300_1u_2u | 9.09 | 12.50 | 11.41 | 595 | 361 | 77.0 | 0.0 |
+| g200_300_2u_1u | 11.30 | 16.52 | 14.96 | 595 | 338 | 92.4 | 1200.0 |
+| g200_300_2u_2u | 11.24 | 16.37 | 14.21 | 601 | 338 | 69.3 | 0.0 |
+| g200_500_500n_1u | 16.10 | 9.84 | 42.61 | 802 | 384 | 243.8 | 0.0 |
+| g200_500_500n_2u | 18.28 | 9.14 | no conversion | 808 |  | 269.3 |  |
+| g200_500_1u_1u | 9.55 | 11.92 | 11.17 | 805 | 361 | 121.9 | 0.0 |
+| g200_500_1u_2u | 9.32 | 11.35 | 10.18 | 811 | 366 | 101.4 | 0.0 |
+| g200_500_2u_1u | 11.60 | 15.59 | 13.97 | 811 | 342 | 116.5 | 0.0 |
+| g200_500_2u_2u | 11.49 | 15.20 | 13.01 | 817 | 342 | 87.3 | 0.0 |
+| g300_200_500n_1u | 8.98 | 12.55 | 12.56 | 548 | 352 | 91.0 | 0.0 |
+| g300_200_500n_2u | 8.53 | 11.87 | 11.45 | 554 | 356 | 80.3 | 0.0 |
+| g300_200_1u_1u | 10.26 | 14.70 | 14.58 | 550 | 347 | 82.2 | 1320.0 |
+| g300_200_1u_2u | 9.72 | 13.96 | 13.17 | 556 | 328 | 64.9 | 0.0 |
+| g300_200_2u_1u | 12.61 | 18.67 | 18.07 | 556 | 352 | 82.9 | 1320.0 |
+| g300_200_2u_2u | 11.96 | 17.92 | 16.16 | 562 | 323 | 60.5 | 1320.0 |
+| g300_300_500n_1u | 8.15 | 10.89 | 10.57 | 738 | 356 | 115.3 | 0.0 |
+| g300_300_500n_2u | 7.96 | 10.46 | 9.88 | 744 | 356 | 103.9 | 0.0 |
+| g300_300_1u_1u | 9.24 | 12.83 | 12.16 | 741 | 328 | 99.4 | 0.0 |
+| g300_300_1u_2u | 9.08 | 12.48 | 11.43 | 747 | 333 | 80.1 | 0.0 |
+| g300_300_2u_1u | 11.28 | run failed | 14.91 | 747 |  | 95.1 |  |
+| g300_300_2u_2u | 11.22 | 16.31 | 14.17 | 753 | 309 | 70.8 | 0.0 |
+| g300_500_500n_1u | 8.45 | 9.95 | 9.59 | 954 | 361 | 156.5 | 0.0 |
+| g300_500_500n_2u | 8.19 | 9.32 | 8.65 | 960 | 361 | 143.4 | 0.0 |
+| g300_500_1u_1u | 9.54 | 11.90 | 11.20 | 957 | 338 | 129.9 | 0.0 |
+| g300_500_1u_2u | 9.31 | 11.34 | 10.24 | 963 | 338 | 105.8 | 0.0 |
+| g300_500_2u_1u | 11.57 | 15.53 | 13.93 | 963 | 309 | 119.6 | 1200.0 |
+| g300_500_2u_2u | 11.47 | 15.16 | 12.98 | 969 | 309 | 89.1 | 0.0 |
+| g500_200_500n_1u | 9.00 | 12.56 | 12.58 | 720 | 347 | 92.4 | 1320.0 |
+| g500_200_500n_2u | 8.54 | 11.88 | 11.47 | 726 | 342 | 81.1 | 0.0 |
+| g500_200_1u_1u | 10.28 | 14.70 | 14.58 | 723 | 347 | 83.1 | 1320.0 |
+| g500_200_1u_2u | 9.73 | 13.97 | 13.17 | 729 | 314 | 65.5 | 1320.0 |
+| g500_200_2u_1u | 12.64 | 18.66 | 18.05 | 729 | 352 | 83.6 | 1320.0 |
+| g500_200_2u_2u | 11.98 | 17.91 | 16.14 | 735 | 323 | 60.9 | 1320.0 |
+| g500_300_500n_1u | 8.16 | 10.90 | 10.60 | 910 | 342 | 117.5 | 0.0 |
+| g500_300_500n_2u | 7.97 | 10.47 | 9.92 | 916 | 347 | 105.2 | 0.0 |
+| g500_300_1u_1u | 9.26 | run failed | 12.16 | 913 |  | 100.3 |  |
+| g500_300_1u_2u | 9.09 | 12.48 | 11.43 | 919 | 319 | 80.6 | 0.0 |
+| g500_300_2u_1u | 11.30 | run failed | 14.90 | 919 |  | 95.8 |  |
+| g500_300_2u_2u | run failed | 16.31 | 14.16 |  |  |  |  |
+| g500_500_500n_1u | 8.46 | 9.96 | 9.65 | 1126 | 352 | 159.5 | 0.0 |
+| g500_500_500n_2u | 8.19 | 9.34 | 8.72 | 1132 | 352 | 145.2 | 0.0 |
+| g500_500_1u_1u | 9.55 | 11.91 | 11.21 | 1129 | 319 | 130.9 | 0.0 |
+| g500_500_1u_2u | 9.33 | 11.35 | 10.26 | 1135 | 323 | 106.4 | 0.0 |
+| g500_500_2u_1u | 11.59 | 15.54 | 13.94 | 1135 | 291 | 120.3 | 1320.0 |
+| g500_500_2u_2u | 11.49 | 15.18 | 12.99 | 1141 | 291 | 89.5 | 0.0 |
+| h700n_a_3p6u | 8.61 | 12.50 | 12.09 | 368 | 370 | 65.4 | 0.0 |
+| h700n_a_4p5u | 9.03 | 12.74 | 12.11 | 403 | 370 | 73.7 | 0.0 |
+| h700n_ao_3p6u | 8.45 | 12.23 | 14.47 | 380 | 370 | 66.7 | 0.0 |
+| h700n_ao_4p5u | 8.87 | 12.48 | 16.18 | 415 | 370 | 75.1 | 0.0 |
+| h700n_b_3p6u | 8.02 | 10.41 | 9.88 | 362 | 370 | 65.1 | 0.0 |
+| h700n_b_4p5u | 8.37 | 10.50 | 9.78 | 397 | 370 | 73.3 | 0.0 |
+| h700n_bo_3p6u | 7.86 | 10.14 | 14.49 | 374 | 370 | 66.4 | 0.0 |
+| h700n_bo_4p5u | 8.21 | 10.23 | 16.21 | 409 | 370 | 74.8 | 0.0 |
+| h700n_c_3p6u | 7.95 | 11.54 | 11.06 | 371 | 370 | 66.8 | 0.0 |
+| h700n_c_4p5u | 8.27 | 11.65 | 10.96 | 405 | 370 | 75.0 | 0.0 |
+| h700n_co_3p6u | 7.79 | 11.27 | 15.04 | 383 | 370 | 68.1 | 0.0 |
+| h700n_co_4p5u | 8.11 | 11.38 | 16.80 | 418 | 370 | 76.6 | 0.0 |
+| h1u_a_3p6u | 9.33 | 13.77 | 13.14 | 370 | 356 | 55.8 | 0.0 |
+| h1u_a_4p5u | 9.73 | 14.00 | 13.18 | 404 | 356 | 63.1 | 0.0 |
+| h1u_ao_3p6u | 9.13 | 13.44 | 12.87 | 382 | 356 | 56.7 | 0.0 |
+| h1u_ao_4p5u | 9.54 | 13.67 | 12.91 | 417 | 356 | 64.0 | 0.0 |
+| h1u_b_3p6u | 8.73 | 11.65 | 10.87 | 364 | 356 | 55.5 | 0.0 |
+| h1u_b_4p5u | 9.06 | 11.72 | 10.77 | 399 | 356 | 62.7 | 0.0 |
+| h1u_bo_3p6u | 8.54 | 11.32 | 10.61 | 376 | 356 | 56.4 | 0.0 |
+| h1u_bo_4p5u | 8.86 | 11.39 | 10.50 | 411 | 356 | 63.6 | 0.0 |
+| h1u_c_3p6u | 8.66 | 12.80 | 12.08 | 372 | 356 | 56.8 | 0.0 |
+| h1u_c_4p5u | 8.96 | 12.89 | 11.99 | 407 | 356 | 64.1 | 0.0 |
+| h1u_co_3p6u | 8.46 | 12.47 | 11.81 | 384 | 356 | 57.7 | 0.0 |
+| h1u_co_4p5u | 8.77 | 12.56 | 11.72 | 419 | 356 | 65.0 | 0.0 |
+| h1p5u_a_3p6u | 10.49 | 15.82 | 14.74 | 373 | 342 | 53.0 | 0.0 |
+| h1p5u_a_4p5u | 10.86 | 16.01 | 14.72 | 408 | 342 | 59.5 | 0.0 |
+| h1p5u_ao_3p6u | 10.24 | 15.39 | 14.39 | 385 | 342 | 53.8 | 1200.0 |
+| h1p5u_ao_4p5u | 10.61 | 15.59 | 14.38 | 420 | 342 | 60.3 | 0.0 |
+| h1p5u_b_3p6u | 9.88 | 13.68 | 12.42 | 367 | 342 | 52.6 | 0.0 |
+| h1p5u_b_4p5u | 10.18 | 13.70 | 12.25 | 402 | 342 | 59.1 | 0.0 |
+| h1p5u_bo_3p6u | 9.63 | 13.25 | 12.07 | 379 | 342 | 53.4 | 1200.0 |
+| h1p5u_bo_4p5u | 9.93 | 13.28 | 11.90 | 414 | 342 | 59.9 | 0.0 |
+| h1p5u_c_3p6u | 9.81 | 14.83 | 13.65 | 375 | 342 | 53.8 | 0.0 |
+| h1p5u_c_4p5u | 10.08 | 14.88 | 13.50 | 410 | 342 | 60.3 | 0.0 |
+| h1p5u_co_3p6u | 9.56 | 14.41 | 13.31 | 387 | 342 | 54.5 | 1200.0 |
+| h1p5u_co_4p5u | 9.83 | 14.46 | 13.15 | 422 | 342 | 61.0 | 0.0 |
 
-Widths are in um. The figures at typ_1p20V_25C follow.
+## Power-up
 
-| size | tpd_lh (ns) | tpd_hl (ns) | static, mean (pW) | vddl_min (mV) | settled |
+`python3 -m benches.sizing chb_lsup_dcvs_1 power_up` holds VDDL and A at 0 V, ramps VDD from 0 V to 1.20 V in 10 us at 25 C, and reads X at 100 us with 0.1 pF on it. With `--layout` it runs the extracted netlist that `make extract` writes.
+
+| MOS corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| size1 | 3.98 | 34.78 | 274 | 392 | yes |
-| size2 | 4.37 | 33.99 | 245 | 392 | yes |
-| size3 | 2.80 | 36.97 | 365 | 388 | yes |
-| size4 | 3.58 | 38.18 | 353 | 392 | yes |
-| size5 | 4.38 | 18.71 | 248 | 379 | yes |
-| size6 | 4.39 | 16.79 | 308 | 371 | yes |
-| size7 | 4.39 | 14.60 | 308 | 371 | yes |
-| size8 | 4.38 | 17.30 | 309 | 371 | yes |
-| size9 | 9.81 | 16.87 | 284 | 388 | yes |
-| size10 | 4.38 | 14.97 | 311 | 371 | yes |
-| size11 | 4.38 | 15.18 | 279 | 371 | yes |
-| size12 | 4.39 | 13.47 | 312 | 371 | yes |
-| chosen | 4.38 | 13.95 | 281 | 371 | yes |
+| X, folded schematic (mV) | 0.0000 | 0.0000 | 0.0004 | 0.0001 | 0.0000 |
+| X, extracted cell (mV) | 0.0000 | 0.0000 | 0.0004 | 0.0001 | 0.0000 |
 
-The figures at slow_1p08V_125C follow.
+X settles low at every MOS corner on the extracted cell too. MN1 and MN2 are now of equal size, and the latch falls to the side where N is low, so the output inverter holds X at 0 V. The 27-site cell settled with X high at typ after extraction (1199.6 mV). The balance rests on the two pull-downs and on MP1 against MP2, so a resize that moves either must rerun this table.
 
-| size | tpd_lh (ns) | tpd_hl (ns) | static, mean (pW) | vddl_min (mV) | settled |
-|---|---|---|---|---|---|
-| size1 | 4.83 | 49.38 | 1630 | 364 | yes |
-| size2 | 5.73 | 48.17 | 1423 | 360 | yes |
-| size3 | 3.84 | 42.64 | 2245 | 307 | yes |
-| size4 | 4.67 | 46.66 | 2244 | 360 | yes |
-| size5 | 5.92 | 26.15 | 1465 | 337 | yes |
-| size6 | 5.92 | 20.27 | 1877 | 330 | yes |
-| size7 | 5.92 | 14.55 | 1878 | 334 | no |
-| size8 | 5.93 | 25.42 | 1883 | 326 | yes |
-| size9 | 11.09 | 24.74 | 1708 | 345 | yes |
-| size10 | 5.93 | 22.17 | 1902 | 326 | yes |
-| size11 | 5.92 | 22.25 | 1683 | 326 | yes |
-| size12 | 5.92 | 19.27 | 1918 | 330 | yes |
-| chosen | 5.92 | 20.48 | 1702 | 326 | yes |
+## Against the extracted cell
 
-The figures at slow_125C_1p32V, with VDD at 1.32 V, follow.
+`python3 -m benches.sizing chb_lsup_dcvs_1 extracted` runs the bench at typ_1p20V_25C on the folded schematic and on the extracted cell, and prints both with their ratio and the wiring of each net.
 
-| size | tpd_lh (ns) | tpd_hl (ns) | static, mean (pW) | vddl_min (mV) | settled |
-|---|---|---|---|---|---|
-| size1 | fail | fail | 2344 | 367 | no |
-| size2 | 3.95 | fail | 2033 | 367 | no |
-| size3 | 3.82 | 41.20 | 3189 | 314 | yes |
-| size4 | 5.31 | 50.91 | 3182 | 367 | no |
-| size5 | 7.81 | 28.12 | 2075 | 348 | yes |
-| size6 | 7.94 | 18.79 | 2655 | 343 | no |
-| size7 | 7.98 | 11.66 | 2657 | 348 | no |
-| size8 | 7.78 | 25.48 | 2660 | 338 | yes |
-| size9 | 26.52 | 24.69 | 2413 | 357 | yes |
-| size10 | 7.80 | 21.99 | 2680 | 338 | yes |
-| size11 | 7.83 | 22.45 | 2373 | 338 | yes |
-| size12 | 7.92 | 18.50 | 2697 | 338 | yes |
-| chosen | 7.86 | 20.52 | 2393 | 338 | yes |
+| figure | folded schematic | extracted | extracted / schematic |
+|---|---|---|---|
+| tpd | 8.73 ns | 10.03 ns | 1.149 |
+| static power | 366.4 pW | 366.4 pW | 1.000 |
 
-With VDD at 1.32 V the cross-coupled PMOS gain drive that the subthreshold pull-down lacks. size1, size2 and size4, each with a single island finger or a short PMOS, then miss a rail at 0.36 V, and their vddl_min rises to 367 mV. The chosen size keeps 22 mV below the 360 mV row there.
-
-## Why this size
-
-The falling edge of X sets tpd. When A falls, MPI has to lift AN to VDDL before MN2 can pull N down against MP2, and only then can MP1 lift NB. MN2 runs in subthreshold, so each few tens of millivolts that AN lacks cost it a large share of its current, and a single island finger of MPI left tpd_hl near 35 ns at typ and over 40 ns at slow whatever the width of the pull-down pair (size2 to size4). Five island fingers bring tpd_hl to 20.5 ns at slow, which leaves about 18 % of the limit for the wiring that extraction adds, where four fingers (size11) leave 11 %.
-
-MNI looks like a free delay knob but is not. When A rises, the Miller coupling of the rising N through MN2 holds AN up, and a small MNI leaves MN2 half on for most of the half period. size7 shows the fastest tpd_hl at slow only because N had not reached VDD before the next edge, so its delay depends on the data history. MNI at 0.64 um lets N settle at both corners.
-
-MP1 and MP2 at the minimum W and the longest L allowed keep the contention that MN1 and MN2 must win small. Halving L (size4) made tpd_lh, tpd_hl and vddl_min all worse. At typ with 0.5 V on the drain, an NMOS with 0.40 V on its gate gives about 0.66 uA per um against 2.8 uA from one such PMOS, so MN1 needs several um. MN1 at 2.70 um (size9) more than doubled tpd_lh, so we keep 3.60 um. MN2 at 5.40 um instead of 4.50 um (size12) gains 1.2 ns at slow for 31 pW more leakage at typ, so we keep 4.50 um. A 2.00 um MPO (size1) gained 0.4 ns on the rising edge, lost 0.8 ns on the falling one and added 29 pW, so MPO is one 1.00 um finger.
-
-The goals are out of reach for this topology at this area. The leakage is set by the off pull-down width, about 30 pW per um of NMOS at 1.20 V, and vddl_min at typ stays near 370 mV for every size that also meets tpd.
+The extracted cell is 15 % slower. The sizing file's wiring comes from the 27-site cell, and the 25-site cell has more on AN (4.63 against 2.50 fF) and NB (5.48 against 4.53 fF), the two nodes of the slower edge. The static power agrees to the picowatt, since the wiring carries no leakage. The extracted cell's figures at each point, from `signoff sim`, are in its datasheet.
 
 ## Slow cold corner
 
-At slow_1p08V_m40C with VDDL 0.36 V and a 100 kHz input, the chosen size does not convert. X stays below 5 nV through both halves of the period and N never rises. With A held high the operating point keeps X low and draws 41 nW through MN1 fighting MP1, so the run reports no static figure for that state. The bisection finds that the cell converts at this corner only from VDDL 479 mV up. No size in the tables above converted at 0.36 V, and their vddl_min at this corner lay between 464 and 494 mV. This matches the plan, which specifies this cell at typ_1p20V_25C and slow_1p08V_125C only.
+The reference cell's specification names the typical and slow-hot corners only. For the study we ran the extracted cell at ss, -40 C, VDD 1.08 V and 100 kHz (`python3 -m benches.sizing chb_lsup_dcvs_1 extracted --limits signoff/chb.limits.toml --point slow_1p08V_m40C`). It does not convert at VDDL 0.36 V: X stays at 0 V after both edges of A, because MN1 cannot pull NB down against MP1. A bisection of the input level on the same netlist finds that it converts from VDDL 464 mV up, with tpd_lh 34.0 ns and tpd_hl 27.2 ns at 469 mV. The 27-site cell needed 479 mV on the schematic. Pull-downs of 0.20 um gain too little at -40 C for this topology, and the cells of the main library are the ones sized for that corner.
 
 ## Run
 
-The figures of the first three corners come from one `run.sh sweep` with ngspice-45 on 2026-12-19. The slow_125C_1p32V column and the power-up table come from a second `run.sh sweep` and a `run.sh powerup`, both with ngspice-45 on 2026-12-19, after the VDD-max corner was added to the deck. The second sweep repeated the other corners' figures of the chosen size unchanged.
+The sizes tried, the chosen size's results and the comparison come from one `python3 -m benches.sizing chb_lsup_dcvs_1 sweep` and one `extracted` run, the power-up table from one `power_up` and one `power_up --layout`, and the cold figures from one `extracted` run and one bisection, all with ngspice-45 on 2026-12-20. The extracted netlist is the one that `make extract` wrote for the 25-site cell.
 
-## After extraction
-
-The schematic has one device per line, so the deck above simulated MN1 and MN2 as single 3.60 and 4.50 um devices and gave them neither junction nor wiring capacitance. The layout folds them into 0.90 um fingers, and in subthreshold a narrow finger carries less current per um than a wide device. On the extracted netlist the shifter bench gives tpd_hl 27.6 ns at typ and 42.3 ns at slow, both over the 25 ns row, and the cell does not convert at slow with VDD 1.32 V, where X reaches 0.76 V. Without its wiring capacitors the extracted netlist still gives tpd_hl 31.2 ns at slow, against 20.5 ns on the schematic, so the devices as drawn cost more than the wiring, which adds the remaining 11 ns. Junction capacitance hardly moves the delay: without the area and perimeter terms the netlist gives 43.2 ns.
-
-`extracted.sh` runs the shifter bench on the extracted netlist as drawn and with sizes edited in it, at the three points of the specification. Widening every pull-down finger is the edit that the floorplan could take most easily. The table is its run with ngspice-45 on 2026-12-20, on the netlist that `make extract` wrote at the characterisation commit.
-
-| variant | corner | tpd_lh (ns) | tpd_hl (ns) | static (pW) | vddl_min (mV) |
-|---|---|---|---|---|---|
-| drawn | typ | 15.73 | 27.61 | 208.7 | 393.8 |
-| drawn | slow | 20.14 | 42.28 | 1178.9 | 358.6 |
-| drawn | slow, VDD 1.32 V | does not convert | | | |
-| drawn, no wiring capacitors | typ | 11.25 | 20.87 | 208.7 | 389.1 |
-| drawn, no wiring capacitors | slow | 14.46 | 31.16 | 1178.9 | 350.2 |
-| drawn, no wiring capacitors | slow, VDD 1.32 V | 36.28 | 38.90 | 1647.1 | 358.4 |
-| drawn, no junction terms | slow | 20.71 | 43.16 | 1179.5 | 358.6 |
-| MP1, MP2 at L 1 um | every point | does not convert | | | |
-| MP1, MP2 at L 3 um | typ | 8.55 | 25.69 | 221.0 | 379.7 |
-| MP1, MP2 at L 3 um | slow | 11.97 | 39.74 | 1181.8 | 354.4 |
-| MP1, MP2 at L 3 um | slow, VDD 1.32 V | 20.01 | 42.31 | 1656.6 | 350.6 |
-| pull-down fingers 1.2 um | typ | 6.29 | 20.60 | 258.5 | 379.7 |
-| pull-down fingers 1.2 um | slow | 8.88 | 30.79 | 1531.4 | 345.9 |
-| pull-down fingers 1.2 um | slow, VDD 1.32 V | 13.60 | 32.11 | 2144.7 | 348.0 |
-| pull-down fingers 1.5 um | typ | 4.40 | 19.22 | 312.4 | 370.3 |
-| pull-down fingers 1.5 um | slow | 6.31 | 27.61 | 1913.8 | 320.6 |
-| pull-down fingers 1.5 um | slow, VDD 1.32 V | 7.18 | 26.96 | 2684.4 | 332.6 |
-| fingers 1.5 um, L 3 um | slow | 5.87 | 31.31 | 1916.8 | 312.2 |
-| output inverter halved | slow | 21.66 | 42.85 | 1016.6 | 358.6 |
-| fingers 1.5 um, output halved | slow | 7.37 | 28.09 | 1751.4 | 329.1 |
-| fingers 1.5 um, output 0.3 um | slow | 8.76 | 28.54 | 1687.9 | 333.3 |
-
-Wider pull-down fingers restore conversion at VDD 1.32 V and bring tpd_lh back near the schematic's, but tpd_hl stays between 27 and 32 ns at slow. The falling edge of X waits for NB to rise through MP1, 0.15 um wide and 2 um long, and neither a longer MP1 nor a lighter output inverter shortens that wait enough. None of these edits meets the delay row, so the cell needs a new sizing, found on a model of the layout rather than on the schematic, and a new floorplan. Until then the delay and VDD-max rows of the specification stay on the pending list with these figures.
+The first sizing, with every gate at 0.13 um, ran on a shell deck of single devices. Its scripts and tables are in commit 087936e.
