@@ -118,7 +118,7 @@ def points_and_rows(limits, cell):
         rows.append(Row(spec["name"], figure, names, spec.get("max"), spec.get("min"), bool(spec.get("stretch"))))
     if not rows:
         raise SizingError(f"the specification has no row for {cell}")
-    return [points[name] for name in sorted(points, key=list(points).index)], rows
+    return list(points.values()), rows
 
 
 # netlist
@@ -202,7 +202,7 @@ def measure(job):
         return size, point.name, f"error: {error}"
 
 
-def summarise(sizes, points, rows, results):
+def summarise(sizes, rows, results):
     """Each size's worst value against every row; a run that is missing or failed is an error."""
     verdicts = []
     for size in sizes:
@@ -291,7 +291,7 @@ def sweep(cell, sizing, names, out):
     verdicts, failed = [], []
     for name, _ in names:
         try:
-            verdicts += summarise([name], [p.name for p in points], rows, results)
+            verdicts += summarise([name], rows, results)
         except SizingError as error:
             failed.append(str(error))
     for line in table(verdicts, rows):

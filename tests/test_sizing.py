@@ -20,9 +20,9 @@ def results_for(size, typ, slow, slow_vdd_max):
 
 
 def verdict(typ, slow, slow_vdd_max=None):
-    points, rows = rows_of()
+    _, rows = rows_of()
     results = results_for("s", typ, slow, slow_vdd_max or figures())
-    return sizing.summarise(["s"], [p.name for p in points], rows, results)[0]
+    return sizing.summarise(["s"], rows, results)[0]
 
 
 def test_points_follow_the_rows_and_their_vdd():
@@ -76,11 +76,11 @@ def test_a_point_that_does_not_convert_misses_its_rows():
 
 
 def test_a_missing_run_fails():
-    points, rows = rows_of()
+    _, rows = rows_of()
     results = results_for("s", figures(), figures(), figures())
     del results["s", "slow"]
     with pytest.raises(sizing.SizingError, match="s: no run at slow"):
-        sizing.summarise(["s"], [p.name for p in points], rows, results)
+        sizing.summarise(["s"], rows, results)
 
 
 @pytest.mark.parametrize("garbled", [
