@@ -4,6 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 FLOW_HOME ?= /opt/orfs/flow
 OPENROAD ?= openroad
+JOBS ?= $(shell nproc)
 
 # A cell is built once its generator input is committed beside its CDL.
 CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.toml))))
@@ -18,7 +19,9 @@ WIDTH_CELLS := $(addprefix widths-,$(CELLS))
 
 all: char block
 
-cells: $(BUILD_CELLS)
+# Each cell's z3 question runs on one core, so the cells build side by side.
+cells:
+	$(MAKE) -j$(JOBS) $(BUILD_CELLS)
 
 # The generator runs every time, so that a patched copy of the tree always
 # remakes its views instead of keeping the old ones in build/.
@@ -67,9 +70,11 @@ pinaccess: block
 	$(PYTHON) block/compare_pin_access.py build/block/refrow/pin_access_openroad.json --out reports/pin_access_block.md
 
 # Sign off every configuration, print the pending list whatever the verdicts,
-# and fail when any configuration failed.
+# and fail when any configuration failed. The model claims an access point on
+# every pin, and the independent checker confirms it on each built cell.
 test:
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pinaccess $(CELLS:%=build/gds/%.gds) --out build/pin_access.md --fail hard
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

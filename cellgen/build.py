@@ -4,7 +4,9 @@ Usage: python3 -m cellgen.build CELL [--out build]
 """
 
 import argparse
+import json
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -168,13 +170,50 @@ def write_gds(name, d, pins, points, path):
     layout.write(str(path), options)
 
 
+class RecordError(Exception):
+    pass
+
+
+def write_record(cell, config, answer, seconds, path):
+    """The build's answer, so that a test of the committed width need not ask z3 again."""
+    record = {"cell": cell, "width_sites": config["width_sites"], "seed": config.get("seed", 1),
+              "rlimit": config["rlimit"], "result": answer.result, "rlimit_used": answer.rlimit_used,
+              "seconds": round(seconds, 1), "z3": z3.get_version_string()}
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=2) + "\n")
+
+
+def read_record(path, config):
+    """The build's record of a cell, checked against the generator input and this z3."""
+    try:
+        record = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise RecordError(f"{path}: no build record; make cells writes it") from None
+    except (OSError, ValueError) as error:
+        raise RecordError(f"{path}: cannot read the build record ({error})") from None
+    if not isinstance(record, dict):
+        raise RecordError(f"{path}: the build record is not a table")
+    expected = {"width_sites": config["width_sites"], "seed": config.get("seed", 1), "rlimit": config["rlimit"],
+                "result": "sat", "z3": z3.get_version_string()}
+    for key, value in expected.items():
+        if record.get(key) != value:
+            raise RecordError(f"{path}: {key} is {record.get(key)!r} in the build record, {value!r} expected")
+    used = record.get("rlimit_used")
+    if isinstance(used, bool) or not isinstance(used, int) or not 0 < used <= config["rlimit"]:
+        raise RecordError(f"{path}: rlimit_used {used!r} does not lie within the rlimit of {config['rlimit']}")
+    return record
+
+
 def build(cell, root=Path("."), out=Path("build")):
     folder = root / "cells" / cell
     circuit = cdl.read(folder / f"{cell}.cdl")
     config = tomllib.load(open(folder / f"{cell}.toml", "rb"))
     template = Template()
     cell_model = model.CellModel(circuit, config, template)
+    start = time.monotonic()
     answer = model.solve(cell_model)
+    answer.seconds = time.monotonic() - start
+    write_record(cell, config, answer, answer.seconds, out / "cells" / f"{cell}.json")
     d = draw(cell_model, answer)
     pins = pin_shapes(cell_model, d)
     points = label_points(cell_model, answer)
@@ -194,7 +233,8 @@ def main(argv=None):
         print(f"cellgen: {error}", file=sys.stderr)
         return 1
     width = cell_model.config["width_sites"]
-    print(f"{args.cell}: {width} sites, sat with rlimit {answer.rlimit}, {answer.rlimit_used} used; "
+    print(f"{args.cell}: {width} sites, sat with rlimit {answer.rlimit}, {answer.rlimit_used} used "
+          f"in {answer.seconds:.0f} s; "
           f"access points {', '.join(f'{p} {len(c)}' for p, c in answer.access.items())}"
           + (f"; pins with one access point: {', '.join(answer.misses)}" if answer.misses else ""))
     return 0

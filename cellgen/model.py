@@ -758,6 +758,7 @@ class Answer:
     model: object = None
     access: dict = field(default_factory=dict)
     misses: list = field(default_factory=list)
+    seconds: float = 0.0
 
 
 def rlimit_count(solver):

@@ -41,7 +41,7 @@ Findings of the first review
      - With the DRC loop inside the build, the planted dropped-constraint fault stops its own build, which signoff counts as no catch, so the faults check fails on a correct library.
      - medium
      - ``make drc`` is a target of its own, and neither ``make`` nor a fault's build calls it.
-     - The ``Makefile`` keeps ``drc`` out of ``all``, and the dropped-constraint ``[[fault]]`` entry of ``signoff/chb_ref.toml`` rebuilds the cell with ``make cells`` alone.
+     - The ``Makefile`` keeps ``drc`` out of ``all``, and the dropped-constraint ``[[fault]]`` entry of ``signoff/chb_ref.toml`` rebuilds the cell with ``make build-chb_lsup_dcvs_1`` alone.
    * - R6
      - A VDDL gate drives a shifter's input with edges far slower than the kit's slew index, so OpenSTA would extrapolate well past its tables, and signoff's arcs check samples grid points only.
      - medium
@@ -171,4 +171,4 @@ The shifters' extracted figures and an operating-point sweep of the kit's models
      - A fault that patches the generator's model makes every cell's z3 question new, and the re-solves with the build's own do not fit two cores in 60 minutes beside characterisation.
      - medium
      - Each fault's build remakes its target cell alone, and the dropped constraint is planted where it binds in the smallest cell.
-     - The faults check and CI's wall time on two cores. The VDDL-contact fault already remakes chb_lsup_wcm_1 alone. The dropped-constraint fault still remakes every cell with ``make cells``; moving it to the smallest cell comes with the C-element issue, and building cells in parallel and asking each question once with the CI issue.
+     - The faults check and CI's wall time on two cores. The dropped-constraint fault remakes chb_lsup_dcvs_1 alone and the VDDL-contact fault chb_lsup_wcm_1 alone. The cells build side by side, and the test of each committed width reads the build's record instead of asking z3 again. Moving the dropped constraint to the smallest cell in which it binds comes with the C-element issue.

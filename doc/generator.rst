@@ -58,6 +58,14 @@ second, staged question asks for two access points on every pin and lists
 the pins that miss. ``make widths`` asks the same question at the committed
 width and each narrower one, and the narrowest ``sat`` is what we commit.
 
+Each build writes a record of its answer, ``build/cells/CELL.json``, with
+the width, seed, rlimit, result, rlimit used, seconds and z3 version, and
+prints the rlimit used and the seconds. The test of a library cell's
+committed width reads that record, and fails where there is none or where it
+differs from the generator input or the installed z3, so that CI asks each
+cell's question once. The same test still asks one site less, which the
+placement refuses for both shifters before z3 is asked.
+
 Writer and views
 ----------------
 

@@ -21,6 +21,8 @@ def main(argv=None):
     parser.add_argument("gds", nargs="+", type=Path, help="built GDS of one cell")
     parser.add_argument("--out", required=True, type=Path, help="Markdown report to write")
     parser.add_argument("--rules", type=Path, help="DRC rule JSON, by default the kit's")
+    parser.add_argument("--fail", choices=("miss", "hard"), default="miss",
+                        help="exit 1 on any miss, or only on a pin with no access point")
     args = parser.parse_args(argv)
     command = shlex.join(["python3", "-m", "pinaccess", *argv])
 
@@ -42,4 +44,6 @@ def main(argv=None):
         misses = result.misses()
         print(f"{result.cell.name}: {counts} access points. "
               + (f"Misses {', '.join(misses)}." if misses else "No misses."))
+    if args.fail == "hard":
+        return 1 if any(0 in result.counts().values() for result in results) else 0
     return 1 if any(result.misses() for result in results) else 0

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 import z3
 
-from cellgen import cdl, model
+from cellgen import build, cdl, model
 from cellgen.template import Template
 
 CASES = "tests/cases"
@@ -185,10 +185,14 @@ def solve_in_a_fresh_process(cell, width):
     return json.loads(done.stdout.splitlines()[-1])
 
 
-@pytest.mark.parametrize("cell", ["chb_lsup_dcvs_1", "chb_lsup_wcm_1"])
-def test_shifter_fits_at_its_committed_width_and_not_one_site_less(cell):
-    width = tomllib.load(open(ROOT / f"cells/{cell}/{cell}.toml", "rb"))["width_sites"]
-    result, used, limit = solve_in_a_fresh_process(cell, width)
-    assert result == "sat" and used <= limit
+LIBRARY_CELLS = sorted(path.parent.name for path in ROOT.glob("cells/*/*.toml") if path.stem == path.parent.name)
+
+
+@pytest.mark.parametrize("cell", LIBRARY_CELLS)
+def test_library_cell_was_built_at_its_committed_width_and_not_one_site_less(cell):
+    # The build's record stands for the committed width, so that CI asks that question once.
+    config = tomllib.load(open(ROOT / f"cells/{cell}/{cell}.toml", "rb"))
+    build.read_record(ROOT / "build" / "cells" / f"{cell}.json", config)
+    width = config["width_sites"]
     result, message, _ = solve_in_a_fresh_process(cell, width - 1)
     assert result == "error" and f"{cell}: does it fit in {width - 1} sites?" in message

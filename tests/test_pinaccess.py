@@ -104,6 +104,19 @@ def test_misses_are_listed_and_fail(capsys, tmp_path):
     assert "Misses A, B." in printed
 
 
+@pytest.mark.parametrize("name, fail, status", [
+    ("pinaccess_one_point", "hard", 0),
+    ("pinaccess_one_point", "miss", 1),
+    ("pinaccess_misses", "hard", 1),
+    ("pinaccess_bar", "hard", 0),
+])
+def test_a_pin_with_one_point_fails_only_where_misses_fail(capsys, tmp_path, name, fail, status):
+    out = tmp_path / "pin_access.md"
+    assert run(capsys, CASES / f"{name}.gds", "--out", out, "--fail", fail)[0] == status
+    if name == "pinaccess_one_point":
+        assert "A has 1 access point, a miss." in out.read_text()
+
+
 # checks that cannot run
 def test_missing_rule_is_refused(capsys, tmp_path, rules):
     table = {key: value for key, value in rules.table.items() if key != "V1_b"}

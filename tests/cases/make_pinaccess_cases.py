@@ -54,6 +54,7 @@ def main(folder):
           labels=[("B", 960, 1260), ("A", 960, 2520)])
     write(folder, "pinaccess_misses", 4, metal1=[(815, 1575, 1105, 1785), (335, 2440, 1700, 2600)],
           labels=[("A", 960, 1680), ("B", 960, 2520)])
+    write(folder, "pinaccess_one_point", 4, metal1=[(815, 1575, 1105, 1785)], labels=[("A", 960, 1680)])
 
     # other nets at the limits, right of the pad and via at x = 1.44
     write(folder, "pinaccess_metal2_inside", 5, metal1=[BAR], metal2=[(1745, 1400, 1945, 1960)],

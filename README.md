@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` builds every cell that has a generator input into `build/`, has `signoff extract` write each configuration's extracted netlists, characterises those netlists into `build/lib/`, and places and routes the reference row block into `build/block/refrow/`. Each cell's z3 question takes a minute or two, the characterisation about two minutes on eight cores (the cold corner's microsecond edges take most of it), and the block under a minute. `make test` runs the unit tests, then `signoff run` on `signoff/chb_ref.toml` and on `signoff/chb.toml`, prints the pending list, and fails when either configuration fails. CI runs exactly these two commands in `.ci/run`, after installing what they need.
+`make` builds every cell that has a generator input into `build/`, side by side on `nproc` jobs, has `signoff extract` write each configuration's extracted netlists, characterises those netlists into `build/lib/`, and places and routes the reference row block into `build/block/refrow/`. A shifter's z3 question takes four to ten minutes, the characterisation two to three minutes on eight cores (the cold corner's microsecond edges take most of it), and the block under a minute. `make test` runs the unit tests, counts the access points of every built cell's pins with the independent checker and fails on a pin with none, then runs `signoff run` on `signoff/chb_ref.toml` and on `signoff/chb.toml`, prints the pending list, and fails when either configuration fails. CI runs exactly these two commands in `.ci/run`, after installing what they need.
 
 ## Sign-off
 
