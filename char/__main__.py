@@ -1,7 +1,8 @@
 """Characterise a configuration's cells from their extracted netlists and write Liberty.
 
 Every corner of the configuration gets one library, named as its [[corner]] lib.
-All ngspice runs go to a pool of nproc workers, each with its own run folder.
+All ngspice sessions go to a pool of workers, each with its own run folder,
+and a session runs the points of one input slew in turn.
 A failed or unparsed run stops the characterisation with no library written.
 """
 
@@ -84,8 +85,8 @@ def _job(job):
         return job, measure.leakage(cell, corner, _folder)
     if kind == "driver":
         return job, measure.driver_slew(cell, corner, _folder, *args)
-    slew, load, leakage_w = args
-    return job, measure.point(cell, corner, slew, load, _folder, leakage_w)
+    slew, loads, leakage_w = args
+    return job, measure.row(cell, corner, slew, loads, _folder, leakage_w)
 
 
 class Runner:
@@ -113,9 +114,10 @@ class Runner:
 
 
 def grid(runner, cell, corner, slews, loads, leakage_w):
-    jobs = [("point", cell, corner, (slew, load, leakage_w)) for slew in slews for load in loads]
+    """Every point of slews by loads, one job a slew, whose session runs its loads in turn."""
+    jobs = [("row", cell, corner, (slew, tuple(loads), leakage_w)) for slew in slews]
     found = runner.map(jobs)
-    return {(slew, load): found[("point", cell.name, corner.name, (slew, load, leakage_w))]
+    return {(slew, load): found[("row", cell.name, corner.name, (slew, tuple(loads), leakage_w))][load]
             for slew in slews for load in loads}
 
 
@@ -179,10 +181,16 @@ def characterise(runner, cell, corner, area, kit_netlist, report):
     if (new_slews, new_loads) != (slews, loads):
         report(f"{cell.name} {corner.name}: added slews {sorted(set(new_slews) - set(slews))}, "
                f"loads {sorted(set(new_loads) - set(loads))}")
-        missing = [(slew, load) for slew in new_slews for load in new_loads if (slew, load) not in points]
-        found = runner.map([("point", cell, corner, (slew, load, leakage_w)) for slew, load in missing])
-        for slew, load in missing:
-            points[(slew, load)] = found[("point", cell.name, corner.name, (slew, load, leakage_w))]
+        missing = {}
+        for slew in new_slews:
+            for load in new_loads:
+                if (slew, load) not in points:
+                    missing.setdefault(slew, []).append(load)
+        jobs = [("row", cell, corner, (slew, tuple(loads), leakage_w)) for slew, loads in missing.items()]
+        found = runner.map(jobs)
+        for slew, loads in missing.items():
+            for load in loads:
+                points[(slew, load)] = found[("row", cell.name, corner.name, (slew, tuple(loads), leakage_w))][load]
         slews, loads = new_slews, new_loads
 
     names = tables.TIMING + ("rise_power", "fall_power")
@@ -241,7 +249,7 @@ def main(argv=None):
             runner.close()
     for out in written:
         print(f"wrote {out}")
-    print(f"char: {runner.count} ngspice runs on {options.workers} workers in "
+    print(f"char: {runner.count} ngspice sessions on {options.workers} workers in "
           f"{time.monotonic() - started:.0f} s")
     return 0
 

@@ -1,11 +1,13 @@
-"""Decks and measurements of one characterisation point.
+"""Decks and measurements of the characterisation points.
 
-A point drives the input with a straight ramp whose 20 to 80 % time is the
-table's slew, up and then down, into a load on the output. It gives both
-delays and slews by the kit's thresholds, the energy of each output edge, and
-the charge into the input on each edge.
+A point is two runs from the operating point, one for each edge of the input,
+a straight ramp whose 20 to 80 % time is the table's slew, into a load on the
+output. They give both delays and slews by the kit's thresholds, the energy
+of each output edge, and the charge into the input during its ramp. The
+points of one slew share an ngspice session.
 """
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -43,12 +45,13 @@ class Corner:
 
 @dataclass
 class Cell:
-    """A non-inverting cell from input to output, whose input may be on VDDL."""
+    """A cell with one arc from input to output, whose input may be on VDDL."""
     name: str
     ports: list
     netlist: str
     input: str = "A"
     output: str = "X"
+    inverting: bool = False
 
     @property
     def shifts(self):
@@ -92,85 +95,254 @@ def ramp_time(slew):
 
 
 def schedule(slew, corner):
-    """Ramp time, settling window, and the times of the rising ramp, the falling ramp and the end.
+    """Ramp time, settling window, the ramp's start and the end of one half of a point.
 
-    The window leaves the output time to settle after each ramp, before the opposite edge.
+    Each half starts from the operating point with the input held, so that the cell starts
+    settled, as signoff's arcs check starts it. The window leaves the output time to switch
+    and settle after the ramp, and the half's energy is counted over all of it.
     """
     ramp = ramp_time(slew)
     window = corner.settle_s + 2 * ramp
     up = START_S
-    down = up + ramp + window
-    return ramp, window, up, down, down + ramp + window
+    return ramp, window, up, up + ramp + window
 
 
-# Largest step that still resolves the output's edges at the cold corner, whose window is microseconds long
-LONGEST_STEP_S = 1e-9
+# Integration: gear with a truncation error tolerance far under ngspice's default of 7, so that
+# ngspice itself steps finely wherever a node moves. On the shifters and the kit's inverter this
+# puts 50 or more time points on most edges in one run, where the default put 2 to 6.
+OPTIONS = ".option method=gear trtol=0.001 chgtol=1e-16"
+
+# Time points over the 20 to 80 % part of every edge that a run measures, and the largest step
+# as a share of the settling window.
+EDGE_STEPS = 50
+WINDOW_STEPS = 250
+
+# A fine region's ticks are this much closer than EDGE_STEPS over its edge, so that an edge found
+# a little faster in the fine run than in the run before it still gets EDGE_STEPS points.
+STEP_MARGIN = 1.25
+
+# Fine runs after the first, before a point whose edges are still short of points fails
+FINE_RUNS = 2
+
+# ngspice leaves a PWL as it was when an alter line grows past about 5000 characters, so a run
+# asks for no more ticks than fit well within that.
+MOST_TICKS = 300
 
 
-def time_steps(ramp, window):
-    """Print step and largest step of a transient; ngspice shortens steps at the ramp's corners."""
-    return min(ramp, window) / 50, min(window / 1000, LONGEST_STEP_S)
+@dataclass(frozen=True)
+class Region:
+    """A stretch of a run that ngspice steps through no coarser than step."""
+    start: float
+    stop: float
+    step: float
 
 
-def point_deck(cell, corner, slew, load):
+@dataclass(frozen=True)
+class Edge:
+    """The 20 % and 80 % crossings of one measured edge, in time order, and the time points between."""
+    name: str
+    first: float
+    last: float
+    points: float
+
+    @property
+    def span(self):
+        return self.last - self.first
+
+
+def ticks(regions, corners=()):
+    """Time points, each region cut into equal steps no longer than its own.
+
+    A point closer than a fifth of the finest step to one kept before it, or to a corner of the
+    input's own PWL, is left out, because ngspice stops with "timestep too small" between two
+    breakpoints that lie a rounding error apart.
+    """
+    if not regions:
+        return []
+    times = set()
+    for region in regions:
+        count = max(1, math.ceil((region.stop - region.start) / region.step))
+        for k in range(count + 1):
+            times.add(float(f"{region.start + k * (region.stop - region.start) / count:.12g}"))
+    gap = min(region.step for region in regions) / 5
+    kept = []
+    for time in sorted(time for time in times if time > 0):
+        if kept and time - kept[-1] < gap or any(abs(time - corner) < gap for corner in corners):
+            continue
+        kept.append(time)
+    return kept
+
+
+def pwl(pairs):
+    return "[ " + " ".join(f"{time:.12g} {value:.12g}" for time, value in pairs) + " ]"
+
+
+def tick_pwl(regions, corners, describe):
+    """The tick source's PWL: a corner at every tick, each a breakpoint where ngspice takes a point.
+
+    The source sits at 0 V on a node of its own, so it sets the step inside the regions and
+    touches nothing else. Without regions its one corner lies past every run.
+    """
+    times = ticks(regions, corners)
+    if len(times) > MOST_TICKS:
+        raise ngspice.SimulationError(f"{describe}: a fine run asks for {len(times)} ticks, "
+                                      f"more than the {MOST_TICKS} that one alter line holds")
+    return pwl([(0, 0)] + [(time, 0) for time in times] if times else [(0, 0), (1, 0)])
+
+
+def edge_region(edge):
+    """A fine region over an edge and half its span on each side."""
+    span = max(edge.span, 0.0)
+    return Region(max(0.0, edge.first - span / 2), edge.last + span / 2, span / (EDGE_STEPS * STEP_MARGIN))
+
+
+def input_region(slew, ramp, up):
+    """A fine region over the input's ramp, EDGE_STEPS to its 20 to 80 % time."""
+    return Region(up, up + ramp, slew / (EDGE_STEPS * STEP_MARGIN))
+
+
+def short(edges):
+    """Edges with fewer than EDGE_STEPS time points between their 20 % and 80 % crossings."""
+    return [edge for edge in edges if edge.points < EDGE_STEPS]
+
+
+def resolved(describe, run, edges_of, fine_for):
+    """Run, then run again with fine regions over each edge short of points, and fail if still short.
+
+    run(regions) gives a run's figures, edges_of(figures) the edges that it measured, and
+    fine_for(edge) the fine region of an edge.
+    """
+    regions = []
+    for attempt in range(FINE_RUNS + 1):
+        figures = run(regions)
+        missed = short(edges_of(figures))
+        if not missed:
+            return figures
+        if attempt < FINE_RUNS:
+            kept = [region for region in regions
+                    if not any(region.start <= edge.last and edge.first <= region.stop for edge in missed)]
+            regions = kept + [fine_for(edge) for edge in missed]
+    worst = min(missed, key=lambda edge: edge.points)
+    raise ngspice.SimulationError(
+        f"{describe}: the {worst.name} edge of {worst.span * 1e12:.3g} ps has {worst.points:.0f} time points "
+        f"after {FINE_RUNS} fine runs, fewer than {EDGE_STEPS}")
+
+
+def row_deck(cell, corner):
+    """The netlist of a row's session: its input, load and tick source are set by alter before each run."""
+    return "\n".join([f"* {cell.name}, a row of points", corner.header(), OPTIONS, f".include {cell.netlist}",
+                      *supplies(cell, corner.vdd, corner.vddl),
+                      "VA a 0 pwl(0 0 1 0)",
+                      "CL x 0 1f",
+                      "VTICK tick 0 pwl(0 0 1 0)",
+                      "RTICK tick 0 1k",
+                      cell.instance(), ".end", ""])
+
+
+FIGURES = ("delay", "transition", "start", "points", "input_start", "input_points", "x_end", "energy", "charge")
+
+
+def half_commands(cell, corner, slew, load, rising, regions):
+    """One half of a point: A ramps up (rising) or down from the operating point with A held.
+
+    The output follows A in a non-inverting cell and moves against it in an inverting one.
+    ngspice echoes six digits, so each time goes out as a difference of two nearby times.
+    """
     swing = cell.swing(corner)
-    ramp, window, up, down, stop = schedule(slew, corner)
-    step, longest = time_steps(ramp, window)
-    body = [*supplies(cell, corner.vdd, corner.vddl),
-            f"VA a 0 pwl(0 0 {up} 0 {up + ramp} {swing} {down} {swing} {down + ramp} 0)",
-            f"CL x 0 {load}"]
     vdd = corner.vdd
-    # Run a little past the last measurement, which ngspice cannot take at the final time point.
-    control = [f"tran {step} {stop + window / 100} 0 {longest}",
-               f"let p_supply = {supply_power(cell)}",
-               f"meas tran a_rise when v(a)={DELAY_SHARE * swing} rise=1",
-               f"meas tran a_fall when v(a)={DELAY_SHARE * swing} fall=1",
-               f"meas tran x_rise when v(x)={DELAY_SHARE * vdd} rise=1",
-               f"meas tran x_fall when v(x)={DELAY_SHARE * vdd} fall=1 td={down}",
-               f"meas tran x_rise_low when v(x)={SLEW_LOW * vdd} rise=1",
-               f"meas tran x_rise_high when v(x)={SLEW_HIGH * vdd} rise=1",
-               f"meas tran x_fall_high when v(x)={SLEW_HIGH * vdd} fall=1 td={down}",
-               f"meas tran x_fall_low when v(x)={SLEW_LOW * vdd} fall=1 td={down}",
-               f"meas tran x_up find v(x) at={down}",
-               f"meas tran x_down find v(x) at={stop}",
-               f"meas tran e_up integ p_supply from=0 to={down}",
-               f"meas tran e_down integ p_supply from={down} to={stop}",
-               f"meas tran q_up integ i(VA) from=0 to={down}",
-               f"meas tran q_down integ i(VA) from={down} to={stop}",
-               "let cell_rise = x_rise - a_rise",
-               "let cell_fall = x_fall - a_fall",
-               "let rise_transition = x_rise_high - x_rise_low",
-               "let fall_transition = x_fall_low - x_fall_high"]
-    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-             "x_up", "x_down", "e_up", "e_down", "q_up", "q_down")
-    control += [f'echo "{name} = $&{name}"' for name in names]
-    return deck(f"{cell.name}, slew {slew:.4g} s, load {load:.4g} F", corner, cell, body, control), names, (
-        down, stop - down)
+    ramp, window, up, stop = schedule(slew, corner)
+    low, high = (0.0, swing) if rising else (swing, 0.0)
+    output_rises = rising != cell.inverting
+    a_edge = "rise" if rising else "fall"
+    x_edge = "rise" if output_rises else "fall"
+    a_first, a_last = (SLEW_LOW, SLEW_HIGH) if rising else (SLEW_HIGH, SLEW_LOW)
+    x_first, x_last = (SLEW_LOW, SLEW_HIGH) if output_rises else (SLEW_HIGH, SLEW_LOW)
+    corners = (up, up + ramp)
+    describe = f"{cell.name} at {corner.name}, slew {slew * 1e9:.4g} ns and load {load * 1e12:.4g} pF"
+    commands = [f"alter CL = {load!r}",
+                f"alter @VA[pwl] = {pwl([(0, low), (up, low), (up + ramp, high), (stop + window, high)])}",
+                f"alter @VTICK[pwl] = {tick_pwl(regions, corners, describe)}",
+                f"tran {min(ramp, window) / EDGE_STEPS!r} {stop + window / 100!r} 0 {window / WINDOW_STEPS!r}",
+                f"let p_supply = {supply_power(cell)}",
+                f"meas tran a_half when v(a)={DELAY_SHARE * swing!r} {a_edge}=1",
+                f"meas tran a_first when v(a)={a_first * swing!r} {a_edge}=1",
+                f"meas tran a_last when v(a)={a_last * swing!r} {a_edge}=1",
+                f"meas tran x_half when v(x)={DELAY_SHARE * vdd!r} {x_edge}=1",
+                f"meas tran x_first when v(x)={x_first * vdd!r} {x_edge}=1",
+                f"meas tran x_last when v(x)={x_last * vdd!r} {x_edge}=1",
+                f"meas tran x_end find v(x) at={stop!r}",
+                f"meas tran energy integ p_supply from=0 to={stop!r}",
+                f"meas tran charge integ i(VA) from={up!r} to={up + ramp!r}",
+                "let delay = x_half - a_half",
+                "let transition = x_last - x_first",
+                f"let start = x_first - {up!r}",
+                "let points = mean((time ge x_first) * (time le x_last)) * length(time)",
+                f"let input_start = a_first - {up!r}",
+                "let input_points = mean((time ge a_first) * (time le a_last)) * length(time)"]
+    commands += [f'echo "{name} = $&{name}"' for name in FIGURES]
+    commands.append("destroy all")
+    return commands, describe
+
+
+def half(session, cell, corner, slew, load, rising):
+    """The figures of one half of a point, resolved to EDGE_STEPS points on every edge."""
+    ramp, _window, up, stop = schedule(slew, corner)
+    output_rises = rising != cell.inverting
+
+    def run(regions):
+        return session.run(half_commands(cell, corner, slew, load, rising, regions)[0], FIGURES)
+
+    def edges(figures):
+        return [Edge(f"{'rising' if output_rises else 'falling'} output", up + figures["start"],
+                     up + figures["start"] + figures["transition"], figures["points"]),
+                Edge(f"{'rising' if rising else 'falling'} input", up + figures["input_start"],
+                     up + figures["input_start"] + slew, figures["input_points"])]
+
+    def fine(edge):
+        return input_region(slew, ramp, up) if edge.name.endswith("input") else edge_region(edge)
+
+    describe = half_commands(cell, corner, slew, load, rising, [])[1]
+    figures = resolved(describe, run, edges, fine)
+    figures["stop"] = stop
+    return figures
+
+
+def row(cell, corner, slew_ns, loads_pf, folder, leakage_w):
+    """Figures of the points of one input slew, in the Liberty's units (ns, pF, pJ), keyed by load."""
+    slew = slew_ns * 1e-9
+    swing = cell.swing(corner)
+    vdd = corner.vdd
+    points = {}
+    with ngspice.Session(row_deck(cell, corner), folder, name="row") as session:
+        for load_pf in loads_pf:
+            load = load_pf * 1e-12
+            halves = {rising: half(session, cell, corner, slew, load, rising) for rising in (True, False)}
+            output_rise = halves[not cell.inverting]
+            output_fall = halves[cell.inverting]
+            if output_rise["x_end"] < SLEW_HIGH * vdd or output_fall["x_end"] > SLEW_LOW * vdd:
+                raise ngspice.SimulationError(
+                    f"{cell.name}: X did not settle at slew {slew_ns} ns and load {load_pf} pF "
+                    f"(X = {output_rise['x_end']:.3f} V high, {output_fall['x_end']:.3f} V low)")
+
+            # The load's C V^2 comes from the supply in the half where the output rises.
+            points[load_pf] = {
+                "cell_rise": output_rise["delay"] * 1e9,
+                "cell_fall": output_fall["delay"] * 1e9,
+                "rise_transition": output_rise["transition"] * 1e9,
+                "fall_transition": output_fall["transition"] * 1e9,
+                "rise_power": (output_rise["energy"] - leakage_w * output_rise["stop"] - load * vdd ** 2) * 1e12,
+                "fall_power": (output_fall["energy"] - leakage_w * output_fall["stop"]) * 1e12,
+                # Charge into the input during its own ramp, as the kit's tables take it, without the
+                # Miller charge that the output's later edge pushes back through the gate.
+                "rise_capacitance": halves[True]["charge"] / -swing * 1e12,
+                "fall_capacitance": halves[False]["charge"] / swing * 1e12,
+            }
+    return points
 
 
 def point(cell, corner, slew_ns, load_pf, folder, leakage_w):
     """Figures of one table point, in the Liberty's units (ns, pF, pJ)."""
-    slew = slew_ns * 1e-9
-    load = load_pf * 1e-12
-    text, names, (window_up, window_down) = point_deck(cell, corner, slew, load)
-    figures = ngspice.run(text, folder, names, name="point")
-    vdd = corner.vdd
-    if figures["x_up"] < SLEW_HIGH * vdd or figures["x_down"] > SLEW_LOW * vdd:
-        raise ngspice.SimulationError(
-            f"{cell.name}: X did not settle at slew {slew_ns} ns and load {load_pf} pF "
-            f"(X = {figures['x_up']:.3f} V after the rise, {figures['x_down']:.3f} V after the fall)")
-    swing = cell.swing(corner)
-    return {
-        "cell_rise": figures["cell_rise"] * 1e9,
-        "cell_fall": figures["cell_fall"] * 1e9,
-        "rise_transition": figures["rise_transition"] * 1e9,
-        "fall_transition": figures["fall_transition"] * 1e9,
-        # The load's C V^2 comes from the supply on the rising edge only.
-        "rise_power": (figures["e_up"] - leakage_w * window_up - load * vdd ** 2) * 1e12,
-        "fall_power": (figures["e_down"] - leakage_w * window_down) * 1e12,
-        "rise_capacitance": -figures["q_up"] / swing * 1e12,
-        "fall_capacitance": figures["q_down"] / swing * 1e12,
-    }
+    return row(cell, corner, slew_ns, [load_pf], folder, leakage_w)[load_pf]
 
 
 def leakage(cell, corner, folder):
@@ -186,7 +358,8 @@ def leakage(cell, corner, folder):
     names = ("p_low", "x_low", "p_high", "x_high")
     figures = ngspice.run(deck(f"{cell.name} leakage", corner, cell, body, control), folder, names,
                           name="leakage")
-    if figures["x_low"] > SLEW_LOW * corner.vdd or figures["x_high"] < SLEW_HIGH * corner.vdd:
+    low, high = (figures["x_high"], figures["x_low"]) if cell.inverting else (figures["x_low"], figures["x_high"])
+    if low > SLEW_LOW * corner.vdd or high < SLEW_HIGH * corner.vdd:
         raise ngspice.SimulationError(f"{cell.name}: X does not follow the held input at {corner.name}")
     return {"low": figures["p_low"], "high": figures["p_high"]}
 
@@ -195,25 +368,45 @@ def driver_slew(cell, corner, folder, kit_netlist, slew_ns):
     """Slews at the input of two kit inverters in a row on VDDL, the second driving the cell.
 
     The first inverter takes a straight ramp of slew_ns, so that the second sees a
-    VDDL gate's own edge.
+    VDDL gate's own edge. Each edge of A starts from the operating point, as a point's halves do.
     """
     swing = cell.swing(corner)
-    ramp, window, up, down, stop = schedule(slew_ns * 1e-9, corner)
-    step, longest = time_steps(ramp, window)
-    body = [*supplies(cell, corner.vdd, corner.vddl),
-            f".include {kit_netlist}",
-            f"VIN in 0 pwl(0 0 {up} 0 {up + ramp} {swing} {down} {swing} {down + ramp} 0)",
-            "XI1 mid in vddl 0 sg13g2_inv_1",
-            "XI2 a mid vddl 0 sg13g2_inv_1"]
-    control = [f"tran {step} {stop} 0 {longest}",
-               f"meas tran a_rise_low when v(a)={SLEW_LOW * swing} rise=1",
-               f"meas tran a_rise_high when v(a)={SLEW_HIGH * swing} rise=1",
-               f"meas tran a_fall_high when v(a)={SLEW_HIGH * swing} fall=1",
-               f"meas tran a_fall_low when v(a)={SLEW_LOW * swing} fall=1",
-               "let rise = a_rise_high - a_rise_low",
-               "let fall = a_fall_low - a_fall_high",
-               'echo "rise = $&rise"',
-               'echo "fall = $&fall"']
-    figures = ngspice.run(deck(f"{cell.name} VDDL driver", corner, cell, body, control), folder,
-                          ("rise", "fall"), name="driver")
-    return {edge: figures[edge] * 1e9 for edge in ("rise", "fall")}
+    slew = slew_ns * 1e-9
+    ramp, window, up, stop = schedule(slew, corner)
+    deck = "\n".join([f"* {cell.name} VDDL driver", corner.header(), OPTIONS, f".include {cell.netlist}",
+                      f".include {kit_netlist}", *supplies(cell, corner.vdd, corner.vddl),
+                      "VIN in 0 pwl(0 0 1 0)",
+                      "XI1 mid in vddl 0 sg13g2_inv_1",
+                      "XI2 a mid vddl 0 sg13g2_inv_1",
+                      "VTICK tick 0 pwl(0 0 1 0)",
+                      "RTICK tick 0 1k",
+                      cell.instance(), ".end", ""])
+    names = ("transition", "start", "points")
+    slews = {}
+    with ngspice.Session(deck, folder, name="driver") as session:
+        # A rises as the first inverter's input does, since the two inverters keep the sense.
+        for rising in (True, False):
+            low, high = (0.0, swing) if rising else (swing, 0.0)
+            edge = "rise" if rising else "fall"
+            first, last = (SLEW_LOW, SLEW_HIGH) if rising else (SLEW_HIGH, SLEW_LOW)
+            describe = f"{cell.name} VDDL driver at {corner.name}, {edge}"
+
+            def run(regions):
+                commands = [f"alter @VIN[pwl] = {pwl([(0, low), (up, low), (up + ramp, high), (stop + window, high)])}",
+                            f"alter @VTICK[pwl] = {tick_pwl(regions, (up, up + ramp), describe)}",
+                            f"tran {min(ramp, window) / EDGE_STEPS!r} {stop!r} 0 {window / WINDOW_STEPS!r}",
+                            f"meas tran a_first when v(a)={first * swing!r} {edge}=1",
+                            f"meas tran a_last when v(a)={last * swing!r} {edge}=1",
+                            "let transition = a_last - a_first",
+                            f"let start = a_first - {up!r}",
+                            "let points = mean((time ge a_first) * (time le a_last)) * length(time)"]
+                commands += [f'echo "{name} = $&{name}"' for name in names] + ["destroy all"]
+                return session.run(commands, names)
+
+            def edges(figures):
+                return [Edge(f"{'rising' if rising else 'falling'} driver", up + figures["start"],
+                             up + figures["start"] + figures["transition"], figures["points"])]
+
+            figures = resolved(describe, run, edges, edge_region)
+            slews[edge] = figures["transition"] * 1e9
+    return slews

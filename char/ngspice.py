@@ -1,8 +1,10 @@
-"""Run one ngspice deck in a folder of its own and read the figures it prints.
+"""Run ngspice in a folder of its own and read the figures it prints.
 
-Decks print each figure as a "name = value" line. A run that ngspice fails,
-that reports an error, or whose output lacks an expected figure or holds one
-that is no number raises SimulationError, so no figure is ever read as zero.
+A deck runs once in batch mode, or a session keeps one ngspice open in pipe
+mode for many runs of one netlist. Each run prints its figures as "name =
+value" lines. A run that ngspice fails, that reports an error, or whose
+output lacks an expected figure or holds one that is no number raises
+SimulationError, so no figure is ever read as zero.
 """
 
 import math
@@ -86,6 +88,89 @@ def run(deck, folder, expect, name="run"):
                             capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / f"{name}.out").write_text(output)
-    if result.returncode != 0:
-        raise SimulationError(f"{folder}/{name}.sp: ngspice exited with {result.returncode}")
-    return parse(output, expect, f"{folder}/{name}.sp")
+    try:
+        if result.returncode != 0:
+            raise SimulationError(f"{folder}/{name}.sp: ngspice exited with {result.returncode}")
+        return parse(output, expect, f"{folder}/{name}.sp")
+    except SimulationError as error:
+        # Keep the failed run, since the worker's next run of the same name overwrites it.
+        kept = folder / f"{name}.failed"
+        kept.mkdir(exist_ok=True)
+        shutil.copyfile(folder / f"{name}.sp", kept / f"{name}.sp")
+        shutil.copyfile(folder / f"{name}.out", kept / f"{name}.out")
+        raise SimulationError(f"{error} (kept in {kept})") from None
+
+
+# A line that no command or figure prints, which ends each block of a session.
+SENTINEL = "@@ngspice block done@@"
+
+
+class Session:
+    """One ngspice in pipe mode on one deck, for many runs without loading the models again.
+
+    Each block of commands ends with an echo of SENTINEL, and its output is read up to that
+    line. ngspice that exits mid-block, or output without the expected figures, fails.
+    """
+
+    def __init__(self, deck, folder, name="session"):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        init = self.folder / ".spiceinit"
+        if not init.exists():
+            shutil.copyfile(spiceinit(), init)
+        if shutil.which("ngspice") is None:
+            raise SimulationError("ngspice is not on PATH")
+        self.name = name
+        (self.folder / f"{name}.sp").write_text(deck)
+        self.log = open(self.folder / f"{name}.out", "w")
+        environment = dict(os.environ, OMP_NUM_THREADS="1", PDK=KIT)
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, env=environment,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.blocks = 0
+        try:
+            self.run(["set num_threads = 1"], ())
+        except SimulationError:
+            self.close()
+            raise
+
+    def run(self, commands, expect):
+        """Send one block of commands and return the expected figures that it prints."""
+        self.blocks += 1
+        source = f"{self.folder}/{self.name}.sp, block {self.blocks}"
+        try:
+            self.process.stdin.write("\n".join([*commands, f'echo "{SENTINEL}"']) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"{source}: ngspice has exited") from None
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                raise SimulationError(f"{source}: ngspice exited before the block ended")
+            if line.strip() == SENTINEL:
+                break
+            lines.append(line)
+        output = "".join(lines)
+        self.log.write(output)
+        self.log.flush()
+        return parse(output, expect, source)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+        self.process.wait()
+        if not self.log.closed:
+            self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()

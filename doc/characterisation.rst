@@ -11,15 +11,33 @@ the same netlists again, so a library that drifts from them fails there.
 Method
 ------
 
-Each table point is one ngspice transient. A straight ramp, whose 20 to 80 %
-time is the point's slew, takes the input up and then down, into a capacitor
-on the output. The delays run from 50 % of the input's swing to 50 % of VDD,
-and the slews from 20 to 80 % of VDD, as in the kit's libraries. The same run
-gives the supplies' energy on each edge and the charge into the input. The
-load's C V^2 comes off the rising edge's energy, and leakage off both, so the
-rise and fall powers add up to what signoff's arcs check counts. Leakage is
-the power from VDD and VDDL at the operating point with the input held low
-and held high.
+Each table point is two ngspice transients, one for each edge of the input.
+Each starts from the operating point with the input held low or high, so
+that the cell starts settled, and a straight ramp whose 20 to 80 % time is
+the point's slew takes the input to the other rail, into a capacitor on the
+output. The delays run from 50 % of the input's swing to 50 % of VDD, and
+the slews from 20 to 80 % of VDD, as in the kit's libraries. The same run
+gives the supplies' energy and the charge into the input during its ramp.
+The load's C V^2 comes off the energy of the run in which the output rises,
+and leakage off both, so the rise and fall powers add up to what signoff's
+arcs check counts. Leakage is the power from VDD and VDDL at the operating
+point with the input held low and held high. A cell may be inverting, as the
+kit's inverter is in the test below, and its delays then run from each input
+edge to the opposite output edge.
+
+Each run lasts two periods of the corner's event rate past the ramp. An
+earlier method took both edges in one run, the second after a window of two
+periods. chb_lsup_wcm_1's mirror settles over microseconds at the typical
+corner, and that run put its falling delay at 2.30 ns slew and 23.4 fF 4 %
+under signoff's, which starts settled. It read 6.88 ns after 200 ns of
+settling, 7.05 ns after 1 us and 7.14 ns after 5 us.
+
+The input capacitance is the charge into the pin during its own ramp, over
+the swing, as the kit's tables take it. Counted over the whole half, it also
+held the Miller charge that the output's later edge pushes back through the
+gate, which put the kit's inverter 38 to 54 % over the kit's figure.
+signoff's arcs check counts the whole run, so chb_lsup_dcvs_1's figure
+stands on the pending list (see below).
 
 The loads are the kit's seven, from 0.001 to 0.3 pF. An input on VDDL gets
 its own slews at each corner, because a VDDL gate's edges are far slower than
@@ -33,70 +51,130 @@ After the 7 by 7 grid, ``char`` simulates the midpoint of each interval
 along each axis, at the least, middle and greatest value of the other axis.
 Where a delay or slew table misses its midpoint by more than 5 % and by more
 than 2 ps, the midpoint joins the index and its row or column is simulated
-in full. Every run has its own single-threaded ngspice, with ``nproc``
-workers each in its own folder and the seed fixed at 1. A run that ngspice
-fails, that prints an error, or that lacks a figure stops the
-characterisation, and no library is written.
+in full. The points of one input slew run in turn in one ngspice session,
+kept open in pipe mode, so that the kit's models load once for them. The
+sessions go to a pool of workers, each single-threaded in its own folder,
+with the seed fixed at 1. A run that ngspice fails, that prints an error, or
+that lacks a figure stops the characterisation, and no library is written.
 
 The specify block takes each edge's delay at 0.1 pF and at the measured
 driver's slew, interpolated in the typical tables as a timer would.
 
-A point's window runs two periods of the corner's event rate past each input
-ramp, so that every node settles, and its largest time step is a thousandth
-of the window but never over 1 ns. At the cold corner the window is tens of
-microseconds while the output's edges take some 30 ns, and a coarser step
-put one added point 7.8 % off signoff's run.
+Time step
+---------
+
+Every edge that a run measures, the input's ramp and the output's edge,
+must hold at least fifty of ngspice's time points between its 20 % and 80 %
+crossings, and the run counts them. We run with gear integration and a
+truncation error tolerance (``trtol``) of 0.001 against ngspice's default
+of 7, so that ngspice takes short steps wherever a node moves and long ones
+elsewhere, up to a 250th of the run. With the default a 0.2 ns largest step
+left 2 to 6 points on chb_lsup_wcm_1's output edges at the typical corner,
+with a 0.0186 ns input slew into 1 fF, and put its falling output
+transition 9.5 % over a run with a 1 ps step. The tight
+tolerance left 61 to 74 points and agreed within 0.05 %. Where an edge still
+has fewer than fifty points, the run is made again with a fine region over
+that edge and half its span on each side, or over the input's ramp, with a
+tick every 62.5th of the 20 to 80 % time. The ticks are the corners of a PWL
+source held at 0 V on a node of its own, because ngspice takes a time point
+at every corner of a PWL source and has no step of its own for part of a
+run. An edge still short of fifty points after two fine runs fails the
+point, which names it. ngspice prints six digits, so each time leaves the
+deck as a difference of two nearby times.
+
+Before this method a point had one run with its largest step at a
+thousandth of the window but never over 1 ns, which left 0.2 ns at the
+typical corner. On the kit's inverter at 0.33 ns input slew and 1 fF that
+step gave output transitions 2.4 to 3.8 times the kit's.
+
+The kit's inverter
+------------------
+
+``tests/test_char_kit.py`` extracts sg13g2_inv_1 from the kit's GDS with
+Magic at test time, gives its devices ``pre_layout=0`` as signoff's
+extraction does, and characterises A to Y at the typical corner on nine
+points of the kit's grid, slew and load indices 1, 4 and 7. The extraction
+holds coupling capacitances and no resistance. The aim is a median error of
+5 % and a worst of 15 % for each quantity. These figures come from that
+test on the working tree of the characteriser accuracy change.
+
+=================  ============  ===========
+quantity           median        worst
+=================  ============  ===========
+cell_rise          4.5 %         8.8 %
+cell_fall          6.9 %         10.9 %
+rise_transition    4.9 %         13.4 %
+fall_transition    6.6 %         18.1 %
+=================  ============  ===========
+
+Our figures lie under the kit's where the output's edge and the input's
+ramp take about as long (indices 4 and 4, 7 and 7) and over it at the
+slowest input into 1 fF. The kit's input waveform is not a straight ramp,
+which would give this pattern, but we have not shown that. The mean of the
+nine points' input capacitance is 8.7 % under the kit's rise_capacitance
+and 6.4 % under its fall_capacitance. The medians of cell_fall and
+fall_transition, the two worst fall_transition points and both
+capacitances miss the aim. Each stays in the test as an expected failure
+and on the pending list with its figure.
 
 chb_lsup_dcvs_1
 ---------------
 
 These figures come from ``python3 -m char signoff/chb_ref.toml`` and from
-``signoff run signoff/chb_ref.toml`` on the working tree that became the
-commit of the 25-site cell, on a machine with 8 cores.
+``signoff run signoff/chb_ref.toml --only liberty,arcs,rebuilt`` on the
+working tree of the characteriser accuracy change, on a machine with 8
+cores.
 
 =================  ==============================  ============================  ==========================================
 corner             VDDL driver slew, rise / fall   A's index                     points added where a table bent
 =================  ==============================  ============================  ==========================================
-typ_1p20V_25C      7.79 / 12.80 ns                 0.0186 to 25.59 ns            slews 0.378, 1.26, 4.20 and 14.01 ns,
-                                                                                 load 0.004837 pF
-slow_1p08V_125C    12.22 / 24.30 ns                0.0186 to 48.59 ns            slews 6.80 and 25.22 ns, load 0.004837 pF
+typ_1p20V_25C      7.79 / 12.80 ns                 0.0186 to 25.59 ns            slew 14.01 ns
+slow_1p08V_125C    12.22 / 24.30 ns                0.0186 to 48.59 ns            slews 6.80 and 25.22 ns
 =================  ==============================  ============================  ==========================================
 
-The characterisation made 236 ngspice runs in 50 s on 8 workers, beside
-other runs. signoff's arcs check passed every item at both corners. Its
-largest difference from our tables was 0.85 %, the falling slew at
-typ_1p20V_25C (1186 ps in the table, 1176 ps in its run). Delays agreed
-within 0.3 %, the energies within 0.7 % and leakage within 0.1 %, and the
-input capacitance lay inside the range of signoff's runs at both corners. The 27-site cell's library, with every gate at
+The characterisation ran 39 sessions in 112 s on 8 workers. signoff's arcs
+check passed every delay, slew, energy and leakage item at both corners.
+Its largest difference from our tables was 0.59 %, the falling slew at
+typ_1p20V_25C (521 ps in the table, 524 ps in its run), and the energies
+agreed within 0.8 %. It fails the input capacitance at both corners, 11.8
+and 11.9 fF in the Liberty against 16.4 to 18.7 fF in its runs, because it
+counts the charge of the whole run, and that item stands on the pending list
+with a reason that starts with ``tool:``. Before the input capacitance was
+taken over the ramp alone, the library gave 18.7 fF at typ_1p20V_25C and
+18.3 fF at slow_1p08V_125C, so the figure fell by 36 % and 33 %. The
+falling transitions at 1 fF moved by up to 17 %, where the former step was
+coarser than the edge. The 27-site cell's library, with every gate at
 0.13 um, is in commit 087936e.
 
 chb_lsup_wcm_1
 --------------
 
-These figures come from ``python3 -m char signoff/chb.toml`` and from
-``signoff run signoff/chb.toml`` on the working tree that became the commit
-of the 28-site cell, on a machine with 8 cores.
+These figures come from ``taskset -c 4,5 python3 -m char signoff/chb.toml
+--workers 2`` and from ``signoff run signoff/chb.toml --only
+liberty,arcs,rebuilt`` on the same working tree.
 
 =================  ==============================  ============================  ================================
 corner             VDDL driver slew, rise / fall   A's index                     points added where a table bent
 =================  ==============================  ============================  ================================
-typ_1p20V_25C      7.47 / 12.80 ns                 0.0186 to 25.6 ns             slew 14.02 ns
-slow_1p08V_125C    11.16 / 25.53 ns                0.0186 to 51.05 ns            slew 26.39 ns
-slow_1p08V_m40C    1812 / 3254 ns                  0.0186 to 6508 ns             slews 267.6 and 2246 ns
+typ_1p20V_25C      7.47 / 12.73 ns                 0.0186 to 25.46 ns            slew 13.95 ns
+slow_1p08V_125C    11.16 / 25.34 ns                0.0186 to 50.68 ns            slew 26.21 ns
+slow_1p08V_m40C    1812 / 3197 ns                  0.0186 to 6395 ns             slews 264.1 and 2210 ns
 =================  ==============================  ============================  ================================
 
-The characterisation made 289 ngspice runs in 358 s on 8 workers, beside a
-sizing sweep on six of them, most of the time at the cold corner. signoff's
-arcs check passed every item at the three corners. Its largest difference at
-a grid point was 4.0 %, the falling delay at typ_1p20V_25C with a 2.30 ns
-input slew and 23.4 fF (6877 ps in the table, 7164 ps in its run), where
-the 30-site cell's largest was 0.5 %. The other delays and slews agreed
-within 1.9 %. Leakage agreed within 0.8 %, and the input capacitance lay
-inside the range of signoff's runs at typ and slow-hot and 6 % over their
-highest value at the cold corner. Our rise plus fall energies are 6 to 14 % above
-signoff's, because our window also holds the mirror's slow settling after
-the output has switched, which signoff's shorter window leaves out. Both
-stand inside the check's bounds, the falling delay closest to its bound.
+The characterisation ran 58 sessions in 266 s on two cores, most of it at
+the cold corner. signoff's arcs check passed every item at the three
+corners. Its largest difference at a grid point was 0.69 %, the rising slew
+at slow_1p08V_125C (3440 ps in the table, 3464 ps in its run), where the
+former method's was 4.0 %, the falling delay at typ_1p20V_25C that the
+unsettled start had shortened. Our rise plus fall energies are 6 to 15 %
+above signoff's, because our run also holds the mirror's slow settling after
+the output has switched, which signoff's shorter run leaves out, and they
+stand inside the check's bound. The input capacitance fell from 14.4 to
+11.4 fF at typ_1p20V_25C (20 %), from 14.0 to 11.5 fF at slow_1p08V_125C
+(17 %) and from 13.1 to 10.2 fF at slow_1p08V_m40C (22 %), and it stays
+inside signoff's bound of a factor of 1.35 from its runs. The falling delays
+grew by up to 5.8 % at typ_1p20V_25C and 7.1 % at slow_1p08V_m40C, because
+each edge now starts settled.
 
 The shifter bench
 -----------------
@@ -107,7 +185,9 @@ each corner and at the VDD-max point, with VDD, VDDL and the input rate taken
 from the corner. A square wave on A with 2 ns edges drives the cell, whose
 output carries 0.1 pF, and the figures come from the second period.
 vddl_min_mv bisects the input level between 0 V and VDD in a fixed number of
-steps, 8 at 1.2 V, which leaves 4.7 mV. The bench runs on the kit's
+steps, 8 at 1.2 V, which leaves 4.7 mV. cap_a_ff counts the charge into A over each
+half period, the Miller charge included, so it lies above the Liberty's
+input capacitance, which counts the ramp alone. The bench runs on the kit's
 sg13g2_buf_1 and sg13g2_dlhq_1 too, with their input at VDD, and the
 datasheets put them side by side.
 

@@ -1,5 +1,6 @@
 """The shifter bench against model cells whose figures follow by hand."""
 
+import math
 import os
 import shutil
 import subprocess
@@ -30,10 +31,31 @@ def from_template(tmp_path, template, **values):
 @pytest.mark.parametrize("model, rise_ns, fall_ns", [("delay_and", 5.0, 2.0), ("delay_or", 2.0, 5.0)])
 def test_delays_are_the_models_and_the_larger_edge_wins(tmp_path, model, rise_ns, fall_ns):
     netlist = CASES / f"{model}.spice"
-    cell = shifter.read_cell(netlist)
-    figures = shifter.transient(cell, corner(tmp_path, netlist), 0.4, "cycle", timed=True)
-    assert figures["tpd_lh"] * 1e9 == pytest.approx(rise_ns, rel=0.01)
-    assert figures["tpd_hl"] * 1e9 == pytest.approx(fall_ns, rel=0.01)
+    figures = shifter.measure(shifter.read_cell(netlist), corner(tmp_path, netlist))
+    assert figures["tpd_lh_ns"] == pytest.approx(rise_ns, rel=0.01)
+    assert figures["tpd_hl_ns"] == pytest.approx(fall_ns, rel=0.01)
+    assert figures["tpd_ns"] == pytest.approx(5.0, rel=0.01)
+
+
+def test_delay_of_an_rc_edge_is_taken_at_half_of_vdd(tmp_path):
+    # The switches flip as A crosses half of VDDL, and X charges the 0.1 pF load through 10k, so
+    # X crosses VDD/2 at RC ln 2 on both edges, where VDD/4 would give RC ln 4/3.
+    netlist = CASES / "switch.spice"
+    figures = shifter.measure(shifter.read_cell(netlist), corner(tmp_path, netlist))
+    assert figures["tpd_lh_ns"] == pytest.approx(math.log(2), rel=0.02)
+    assert figures["tpd_hl_ns"] == pytest.approx(math.log(2), rel=0.02)
+
+
+def test_a_delay_outside_half_a_period_gives_no_figures(tmp_path):
+    # X switches as A passes 0.05 V, a quarter ns into its 2 ns rise and so before A's half swing.
+    early = from_template(tmp_path, "threshold.template", VT=0.05)
+    # X holds high through A's rise and glitches 54 ns after it.
+    late = CASES / "glitch.spice"
+    for netlist, delay_ns in ((early, -0.75), (late, 54.0)):
+        with pytest.raises(shifter.BenchError, match="tpd_lh = .* s lies outside half a period") as refused:
+            shifter.measure(shifter.read_cell(netlist), corner(tmp_path, netlist))
+        found = float(str(refused.value).split(" = ")[1].split()[0])
+        assert found * 1e9 == pytest.approx(delay_ns, abs=0.05)
 
 
 def test_static_power_energy_and_capacitance_follow_by_hand(tmp_path):
@@ -112,6 +134,17 @@ def test_unknown_port_missing_netlist_and_missing_corner_fail(tmp_path):
         shifter.read_cell(tmp_path / "absent.spice")
     with pytest.raises(shifter.BenchError, match="SIGNOFF_VDDL is not set"):
         shifter.Corner.from_environment({"SIGNOFF_VDD": "1.2"})
+
+
+@pytest.mark.parametrize("text, found", [
+    ("* no subcircuit\nR1 A X 1k\n", 0),
+    (".subckt one A X VDD VSS\n.ends\n.SUBCKT two A X VDD VSS\n.ENDS\n", 2),
+])
+def test_a_netlist_without_exactly_one_subcircuit_fails(tmp_path, text, found):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(text)
+    with pytest.raises(shifter.BenchError, match=f"expected one .subckt line, found {found}"):
+        shifter.read_cell(netlist)
 
 
 def test_a_deck_that_ngspice_refuses_fails(tmp_path):

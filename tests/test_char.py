@@ -38,6 +38,19 @@ def test_a_deck_that_ngspice_cannot_run_fails(tmp_path):
         ngspice.run("* broken\nXA a 0 no_such_cell\n.end\n", tmp_path, ["x"])
 
 
+def test_a_session_reads_each_blocks_figures_and_fails_on_a_missing_one(tmp_path):
+    with ngspice.Session("* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.end\n", tmp_path) as session:
+        assert session.run(["op", 'echo "vb = $&v(b)"'], ["vb"]) == {"vb": 0.75}
+        with pytest.raises(ngspice.SimulationError, match="block 3: no line 'vc = number'"):
+            session.run(["op", 'echo "vb = $&v(b)"'], ["vc"])
+
+
+def test_a_session_whose_ngspice_exits_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="ngspice exited before the block ended"):
+        with ngspice.Session("* broken\n.include no_such_file.spice\n.end\n", tmp_path) as session:
+            session.run(["quit"], ["x"])
+
+
 # Index grids and bends
 
 @pytest.mark.parametrize("first, second", [(0.021, 0.019), (0.019, 0.021)])
@@ -93,6 +106,29 @@ def test_one_bending_table_is_enough_in_either_order():
 def test_a_table_short_of_a_value_fails():
     with pytest.raises(tables.TableError, match="no value"):
         tables.bends((1.0, 4.0), {name: [1.0] for name in tables.TIMING}, flat(1.0))
+
+
+def kit_library():
+    return ngspice.spiceinit().parents[2] / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+def test_the_index_grid_is_the_kits():
+    text = kit_library().read_text()
+    template = re.search(r"lu_table_template \(TIMING_DELAY_7x7ds1\) \{(.*?)\}", text, re.S).group(1)
+    slews, loads = (tuple(float(value) for value in re.search(rf'index_{k} \("([^"]*)"', template).group(1).split(","))
+                    for k in (1, 2))
+    assert tables.KIT_SLEWS == slews
+    assert tables.KIT_LOADS == loads
+
+
+def test_a_table_that_is_not_flat_bends_only_where_it_leaves_its_line():
+    # A rising line bends nowhere. Lift its second midpoint by a fifth and only that interval bends.
+    index = (1.0, 2.0, 8.0)
+    values = {name: list(index) for name in tables.TIMING}
+    middles = {name: [tables.midpoint(1.0, 2.0), tables.midpoint(2.0, 8.0)] for name in tables.TIMING}
+    assert tables.bends(index, values, middles) == []
+    middles["cell_fall"][1] *= 1.2
+    assert tables.bends(index, values, middles) == [tables.midpoint(2.0, 8.0)]
 
 
 def test_added_points_are_merged_in_order():
