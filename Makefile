@@ -13,9 +13,10 @@ CONFIGS := signoff/chb_ref.toml signoff/chb.toml
 BUILD_CELLS := $(addprefix build-,$(CELLS))
 DRC_CELLS := $(addprefix drc-,$(CELLS))
 WIDTH_CELLS := $(addprefix widths-,$(CELLS))
+ROUTE_CELLS := $(addprefix routes-,$(CELLS))
 
-.PHONY: all cells extract char block block-flow lef lib datasheets pinaccess test drc widths clean \
-	$(BUILD_CELLS) $(DRC_CELLS) $(WIDTH_CELLS)
+.PHONY: all cells extract char block block-flow lef lib datasheets pinaccess test drc widths routes clean \
+	$(BUILD_CELLS) $(DRC_CELLS) $(WIDTH_CELLS) $(ROUTE_CELLS)
 
 all: char block
 
@@ -70,11 +71,12 @@ pinaccess: block
 	$(PYTHON) block/compare_pin_access.py build/block/refrow/pin_access_openroad.json --out reports/pin_access_block.md
 
 # Sign off every configuration, print the pending list whatever the verdicts,
-# and fail when any configuration failed. The model claims an access point on
-# every pin, and the independent checker confirms it on each built cell.
+# and fail when any configuration failed. The generator input commits each
+# pin's access points, and the independent checker confirms them on each built cell.
 test:
 	$(PYTHON) -m pytest -q tests
-	$(PYTHON) -m pinaccess $(CELLS:%=build/gds/%.gds) --out build/pin_access.md --fail hard
+	$(PYTHON) -m pinaccess $(CELLS:%=build/gds/%.gds) --out build/pin_access.md --fail hard \
+		--committed 'cells/{cell}/{cell}.toml'
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
@@ -90,6 +92,12 @@ widths: $(WIDTH_CELLS)
 
 $(WIDTH_CELLS): widths-%:
 	$(PYTHON) -m cellgen.widths $*
+
+# The design-time search of each cell's routes at its committed width, written into its generator input.
+routes: $(ROUTE_CELLS)
+
+$(ROUTE_CELLS): routes-%:
+	$(PYTHON) -m cellgen.routes $* --write
 
 clean:
 	rm -rf build

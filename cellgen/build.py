@@ -177,8 +177,9 @@ class RecordError(Exception):
 def write_record(cell, config, answer, seconds, path):
     """The build's answer, so that a test of the committed width need not ask z3 again."""
     record = {"cell": cell, "width_sites": config["width_sites"], "seed": config.get("seed", 1),
-              "rlimit": config["rlimit"], "result": answer.result, "rlimit_used": answer.rlimit_used,
-              "seconds": round(seconds, 1), "z3": z3.get_version_string()}
+              "rlimit": config["rlimit"], "routes": "committed" if config.get("routes") is not None else "free",
+              "result": answer.result, "rlimit_used": answer.rlimit_used,
+              "seconds": round(seconds, 3), "z3": z3.get_version_string()}
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(record, indent=2) + "\n")
 
@@ -194,6 +195,7 @@ def read_record(path, config):
     if not isinstance(record, dict):
         raise RecordError(f"{path}: the build record is not a table")
     expected = {"width_sites": config["width_sites"], "seed": config.get("seed", 1), "rlimit": config["rlimit"],
+                "routes": "committed" if config.get("routes") is not None else "free",
                 "result": "sat", "z3": z3.get_version_string()}
     for key, value in expected.items():
         if record.get(key) != value:
@@ -233,10 +235,11 @@ def main(argv=None):
         print(f"cellgen: {error}", file=sys.stderr)
         return 1
     width = cell_model.config["width_sites"]
-    print(f"{args.cell}: {width} sites, sat with rlimit {answer.rlimit}, {answer.rlimit_used} used "
-          f"in {answer.seconds:.0f} s; "
+    routes = "committed routes" if cell_model.fixed is not None else "routes free"
+    print(f"{args.cell}: {width} sites with {routes}, sat with rlimit {answer.rlimit}, {answer.rlimit_used} used "
+          f"in {answer.seconds:.1f} s; "
           f"access points {', '.join(f'{p} {len(c)}' for p, c in answer.access.items())}"
-          + (f"; pins with one access point: {', '.join(answer.misses)}" if answer.misses else ""))
+          + (f"; pins with fewer than two access points: {', '.join(answer.misses)}" if answer.misses else ""))
     return 0
 
 

@@ -12,6 +12,8 @@ from math import ceil
 
 import z3
 
+from . import routes as assignment
+
 GRID = 5
 BIG = 10 ** 6
 
@@ -80,6 +82,9 @@ class Terminal:
     bounds: tuple
     bottom: object = None
     top: object = None
+    label: str = ""
+    choice: object = None
+    drop: object = None
 
 
 def fold(device, row, template, fingers=None):
@@ -119,6 +124,12 @@ def larger(a, b):
 class CellModel:
     def __init__(self, circuit, config, template):
         self.circuit = circuit
+        self.fixed = None
+        if config.get("routes") is not None:
+            try:
+                config = dict(config, routes=assignment.parse(config["routes"]))
+            except assignment.RouteError as error:
+                raise ModelError(f"{circuit.name}: {error}") from None
         self.config = config
         self.template = template
         self.rules = template.rules
@@ -154,6 +165,11 @@ class CellModel:
         self.route()
         self.separate()
         self.access()
+        if self.config.get("routes") is not None:
+            try:
+                self.fixed = assignment.constraints(self, self.config["routes"])
+            except assignment.RouteError as error:
+                raise ModelError(f"{self.circuit.name}: {error}") from None
 
     # fixed geometry of the row
     def frame(self):
@@ -184,7 +200,7 @@ class CellModel:
         contacts = self.contact_rows(y0, y1)
         core = (contacts[0] - t.m1_cap, contacts[-1] + t.m1_cap)
         self.tie_contacts = contacts
-        terminal = Terminal("tie", "VDDL", x, core, "tie", (x, x))
+        terminal = Terminal("tie", "VDDL", x, core, "tie", (x, x), label="tie")
         via_y = (y0 + y1) // 2 // GRID * GRID
         self.via_at("VDDL", x, via_y, True, "stripe", (x, x))
         vx, vy = t.via_m1_half
@@ -364,17 +380,18 @@ class CellModel:
         self.terminals = []
         columns = []
         for index, chain in enumerate(self.chains):
-            columns.append((index, chain[0].xl, chain[0].left_net, [chain[0]]))
+            first = chain[0]
+            columns.append((index, first.xl, first.left_net, [first], f"{first.name}.{'d' if first.flip else 's'}"))
             for position, f in enumerate(chain):
                 beside = [f] + ([chain[position + 1]] if position + 1 < len(chain) else [])
-                columns.append((index, f.xr, f.right_net, beside))
+                columns.append((index, f.xr, f.right_net, beside, f"{f.name}.{'s' if f.flip else 'd'}"))
         uses = {}
-        for _index, _x, net, _beside in columns:
+        for _index, _x, net, _beside, _label in columns:
             uses[net] = uses.get(net, 0) + 1
         for net in {f.gate for f in self.fingers}:
             uses[net] = uses.get(net, 0) + 1
         keep = set(self.config["pins"]) | {"VSS", "VDD", "VDDL"}
-        for index, x, net, beside in columns:
+        for index, x, net, beside, label in columns:
             # A node between two fingers that nothing else uses stays plain diffusion, as in a kit NAND.
             if len(beside) == 2 and uses[net] == 1 and net not in keep:
                 continue
@@ -388,7 +405,7 @@ class CellModel:
             side = self.config.get("contact_side", {}).get(beside[0].row, align)
             contacts = self.contact_rows(y0, y1, limit, side)
             core = (contacts[0] - t.m1_cap, contacts[-1] + t.m1_cap)
-            term = Terminal("sd", net, x, core, f"sd_{index}_{x}", (x, x))
+            term = Terminal("sd", net, x, core, f"sd_{index}_{x}", (x, x), label=label)
             term.contacts = contacts
             self.terminals.append(term)
         if self.island:
@@ -448,7 +465,7 @@ class CellModel:
             self.rect("Cont", net, x - t.cont // 2, x + t.cont // 2, y - t.cont // 2, y + t.cont // 2,
                       owner=owner, bounds=bounds)
             core = (y - t.m1_cap, y + t.m1_cap)
-            term = Terminal("gate", net, x, core, owner, bounds)
+            term = Terminal("gate", net, x, core, owner, bounds, label=f"{name}.g")
             self.terminals.append(term)
             self.groups.append((name, members, x, y))
 
@@ -463,7 +480,9 @@ class CellModel:
             if pin not in nets:
                 raise ModelError(f"pin {pin} is not a net of the cell")
         trunks_of = self.config.get("trunks", {})
+        assigned = self.config.get("routes")
         self.trunks = {}
+        self.nets = nets
         self.rail = {"VSS": 0, "VDD": t.height}
         for net, terms in sorted(nets.items()):
             foot = net == "VDDL" and bool(self.island)
@@ -472,6 +491,11 @@ class CellModel:
             if not rail and len(terms) == 1 and net not in pins:
                 self.lone(terms[0])
                 continue
+            if assigned is not None:
+                # A committed assignment draws the trunks that it lists and no more.
+                if net not in assigned:
+                    raise ModelError(f"{self.circuit.name}: the routes give no entry for net {net}")
+                count = len(assigned[net].trunks)
             trunks = []
             if foot:
                 # The VDDL foot is this net's rail, on Metal2, and the tie reaches it through the stripe.
@@ -484,6 +508,7 @@ class CellModel:
                 wide = z3.Bool(f"wide_{key}")
                 half = z3.If(wide, t.trunk_half, t.m1_half)
                 slack = t.trunk_half - t.m1_half
+                track = None
                 if not rail and index == 0 and net in pins:
                     track = z3.Int(f"track_{key}")
                     self.add(z3.Or([track == k for k in t.pin_tracks()]), wide)
@@ -495,7 +520,7 @@ class CellModel:
                 used = z3.BoolVal(True) if (index == 0 and not rail) else z3.Bool(f"used_{key}")
                 self.add(lo >= 0, hi <= self.width, z3.Implies(used, hi - lo >= z3.If(wide, t.m1_length_min, t.strip_length_min)))
                 self.rect("M1", net, lo, hi, y - half, y + half, used, f"trunk_{key}")
-                trunks.append(dict(y=y, lo=lo, hi=hi, used=used, rail=False, key=key, wide=wide))
+                trunks.append(dict(y=y, lo=lo, hi=hi, used=used, rail=False, key=key, wide=wide, track=track))
             for index in range(1, len(trunks)):
                 if not trunks[index]["rail"]:
                     self.link(net, trunks, index)
@@ -530,6 +555,7 @@ class CellModel:
         self.add(parent >= 0, parent < index)
         x = grid_int(f"link_x_{key}")
         jog = z3.Bool(f"jog_{key}")
+        trunk["parent"], trunk["jog"] = parent, jog
         self.add(x >= t.m2_edge + t.via_m2_half[0], x <= self.width - t.m2_edge - t.via_m2_half[0])
         parent_y = z3.IntVal(0)
         on_foot = z3.BoolVal(False)
@@ -575,6 +601,7 @@ class CellModel:
         t = self.template
         choice = z3.Int(f"to_{key}")
         drop = z3.Bool(f"drop_{key}")
+        term.choice, term.drop = choice, drop
         self.add(choice >= 0, choice < len(trunks))
         term.bottom, term.top = grid_int(f"bottom_{key}"), grid_int(f"top_{key}")
         # A strip that joins a trunk or a rail shares its area. One that only drops to Metal2 needs M1.d alone.
@@ -721,7 +748,8 @@ class CellModel:
                 reach = t.via_m1_half[1]
                 points.append((column, z3.And(trunk["lo"] <= x - reach, x + reach <= trunk["hi"], *clear)))
             self.access_points[pin] = points
-            self.add(z3.Or([ok for _, ok in points]))
+            if self.config.get("routes") is None:
+                self.add(z3.Or([ok for _, ok in points]))
 
     def count(self, pin):
         return z3.Sum([z3.If(ok, 1, 0) for _, ok in self.access_points[pin]])
@@ -768,7 +796,61 @@ def rlimit_count(solver):
     return 0
 
 
+def free_config(config):
+    """The generator input for a search with the assignment free, under the search's own rlimit."""
+    free = {key: value for key, value in config.items() if key != "routes"}
+    free["rlimit"] = config.get("search_rlimit", config["rlimit"])
+    free.setdefault("seed", 1)
+    return free
+
+
 def solve(cell_model):
+    """Ask whether the cell fits at its committed width: with its committed routes, or with them free."""
+    if cell_model.fixed is not None:
+        return solve_fixed(cell_model)
+    return solve_free(cell_model)
+
+
+def solve_fixed(cell_model):
+    """The build's question: place the shapes of the committed routes and access points.
+
+    Where z3 answers unsat, the question is asked again with each committed choice as an
+    assumption, so that the message can name a choice that the answer rests on.
+    """
+    config = cell_model.config
+    name = cell_model.circuit.name
+    limit = config["rlimit"]
+    solver = cell_model.solver
+    solver.set("rlimit", limit)
+    start = rlimit_count(solver)
+    solver.push()
+    solver.add([constraint for _, constraint in cell_model.fixed])
+    result = solver.check()
+    used = rlimit_count(solver) - start
+    if result == z3.sat:
+        answer = Answer("sat", limit, used, solver.model())
+        for pin in config["pins"]:
+            answer.access[pin] = sorted(config["routes"][pin].access)
+        answer.misses = [pin for pin in config["pins"] if len(answer.access[pin]) < 2]
+        return answer
+    why = solver.reason_unknown() if result == z3.unknown else "no layout exists under the model's rules"
+    solver.pop()
+    rests = ""
+    if result == z3.unsat:
+        literals = []
+        for index, (_, constraint) in enumerate(cell_model.fixed):
+            literals.append(z3.Bool(f"committed_{index}"))
+            solver.add(z3.Implies(literals[-1], constraint))
+        if solver.check(*literals) == z3.unsat:
+            core = {str(item) for item in solver.unsat_core()}
+            labels = [label for index, (label, _) in enumerate(cell_model.fixed) if f"committed_{index}" in core]
+            if labels:
+                rests = f"; the answer rests on {labels[0]}"
+    raise ModelError(f"{name}: does it fit in {config['width_sites']} sites with its committed routes? "
+                     f"z3 answered {result} ({why}) with rlimit {limit}, {used} used{rests}")
+
+
+def solve_free(cell_model):
     """Ask whether the cell fits at its committed width, then ask for two access points per pin."""
     config = cell_model.config
     name = cell_model.circuit.name

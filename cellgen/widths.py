@@ -2,9 +2,11 @@
 
 Usage: python3 -m cellgen.widths CELL [--cdl FILE --config FILE]
 
-It asks the build's question at the committed width and at each narrower one,
-with the committed seed and rlimit, and stops at the first that is not sat.
-The answer is for the designer to commit; the build never searches.
+It asks the model at the committed width and at each narrower one, with the
+committed seed and the routes free under the search's rlimit, and stops at the
+first that is not sat. The answer is for the designer to commit, and
+``python3 -m cellgen.routes`` then writes the routes at that width; the build
+never searches.
 """
 
 import argparse
@@ -20,8 +22,9 @@ def search(circuit, config, template, report=print):
     answers = []
     narrowest = None
     width = config["width_sites"]
+    free = model.free_config(config)
     while width > 0:
-        trial = dict(config, width_sites=width)
+        trial = dict(free, width_sites=width)
         try:
             answer = model.solve(model.CellModel(circuit, trial, template))
             line = (width, "sat", answer.rlimit_used, answer.misses)
@@ -30,7 +33,7 @@ def search(circuit, config, template, report=print):
             line = (width, str(error), None, None)
         answers.append(line)
         report(f"{circuit.name}: {width} sites: {line[1]}"
-               + (f", {line[2]} of {config['rlimit']} rlimit used" if line[2] is not None else "")
+               + (f", {line[2]} of {free['rlimit']} rlimit used" if line[2] is not None else "")
                + (f", one access point only on {', '.join(line[3])}" if line[3] else ""))
         if line[1] != "sat":
             break

@@ -121,60 +121,61 @@ chb_lsup_dcvs_1
 ---------------
 
 These figures come from ``python3 -m char signoff/chb_ref.toml`` and from
-``signoff run signoff/chb_ref.toml --only liberty,arcs,rebuilt`` on the
-working tree of the characteriser accuracy change, on a machine with 8
-cores.
+``signoff run signoff/chb_ref.toml`` on the working tree of the committed
+routes change, on a machine with 8 cores, after the cell was redrawn from
+its committed routes.
 
 =================  ==============================  ============================  ==========================================
 corner             VDDL driver slew, rise / fall   A's index                     points added where a table bent
 =================  ==============================  ============================  ==========================================
-typ_1p20V_25C      7.79 / 12.80 ns                 0.0186 to 25.59 ns            slew 14.01 ns
-slow_1p08V_125C    12.22 / 24.30 ns                0.0186 to 48.59 ns            slews 6.80 and 25.22 ns
+typ_1p20V_25C      7.96 / 13.11 ns                 0.0186 to 26.23 ns            slew 14.33 ns
+slow_1p08V_125C    12.45 / 24.33 ns                0.0186 to 48.67 ns            slews 6.81 and 25.26 ns
 =================  ==============================  ============================  ==========================================
 
-The characterisation ran 39 sessions in 112 s on 8 workers. signoff's arcs
+The characterisation ran 39 sessions in 119 s on 8 workers. signoff's arcs
 check passed every delay, slew, energy and leakage item at both corners.
-Its largest difference from our tables was 0.59 %, the falling slew at
-typ_1p20V_25C (521 ps in the table, 524 ps in its run), and the energies
-agreed within 0.8 %. It fails the input capacitance at both corners, 11.8
-and 11.9 fF in the Liberty against 16.4 to 18.7 fF in its runs, because it
-counts the charge of the whole run, and that item stands on the pending list
-with a reason that starts with ``tool:``. Before the input capacitance was
-taken over the ramp alone, the library gave 18.7 fF at typ_1p20V_25C and
-18.3 fF at slow_1p08V_125C, so the figure fell by 36 % and 33 %. The
-falling transitions at 1 fF moved by up to 17 %, where the former step was
-coarser than the edge. The 27-site cell's library, with every gate at
-0.13 um, is in commit 087936e.
+Its largest difference from our tables was 0.99 %, the falling slew at
+typ_1p20V_25C (519 ps in the table, 524 ps in its run), and the energies
+agreed within 0.9 %. It fails the input capacitance at typ_1p20V_25C, 12.1
+fF in the Liberty against 17.6 to 17.8 fF in its runs, a factor of 1.47,
+because it counts the charge of the whole run, and that item stands on the
+pending list with a reason that starts with ``tool:``. At slow_1p08V_125C
+the factor, 12.4 against 15.6 to 17.5 fF, stays inside its bound of 1.35.
+Before the input capacitance was taken over the ramp alone, the library
+gave 18.7 fF at typ_1p20V_25C and 18.3 fF at slow_1p08V_125C, so the figure
+fell by 35 % and 32 %, the redrawn layout included. The 27-site cell's
+library, with every gate at 0.13 um, is in commit 087936e.
 
 chb_lsup_wcm_1
 --------------
 
-These figures come from ``taskset -c 4,5 python3 -m char signoff/chb.toml
---workers 2`` and from ``signoff run signoff/chb.toml --only
-liberty,arcs,rebuilt`` on the same working tree.
+These figures come from ``python3 -m char signoff/chb.toml`` and ``signoff
+run signoff/chb.toml`` on the same working tree and machine. On two cores,
+``taskset -c 4,5 python3 -m char signoff/chb.toml --workers 2`` took 266 s
+on the layout before the committed routes.
 
 =================  ==============================  ============================  ================================
 corner             VDDL driver slew, rise / fall   A's index                     points added where a table bent
 =================  ==============================  ============================  ================================
-typ_1p20V_25C      7.47 / 12.73 ns                 0.0186 to 25.46 ns            slew 13.95 ns
-slow_1p08V_125C    11.16 / 25.34 ns                0.0186 to 50.68 ns            slew 26.21 ns
-slow_1p08V_m40C    1812 / 3197 ns                  0.0186 to 6395 ns             slews 264.1 and 2210 ns
+typ_1p20V_25C      7.60 / 12.37 ns                 0.0186 to 24.74 ns            slew 13.58 ns
+slow_1p08V_125C    11.25 / 23.12 ns                0.0186 to 46.24 ns            slew 24.10 ns
+slow_1p08V_m40C    1851 / 3049 ns                  0.0186 to 6099 ns             slews 254.9 and 2116 ns
 =================  ==============================  ============================  ================================
 
-The characterisation ran 58 sessions in 266 s on two cores, most of it at
+The characterisation ran 58 sessions in 110 s on 8 workers, most of it at
 the cold corner. signoff's arcs check passed every item at the three
-corners. Its largest difference at a grid point was 0.69 %, the rising slew
-at slow_1p08V_125C (3440 ps in the table, 3464 ps in its run), where the
-former method's was 4.0 %, the falling delay at typ_1p20V_25C that the
-unsettled start had shortened. Our rise plus fall energies are 6 to 15 %
-above signoff's, because our run also holds the mirror's slow settling after
-the output has switched, which signoff's shorter run leaves out, and they
-stand inside the check's bound. The input capacitance fell from 14.4 to
-11.4 fF at typ_1p20V_25C (20 %), from 14.0 to 11.5 fF at slow_1p08V_125C
-(17 %) and from 13.1 to 10.2 fF at slow_1p08V_m40C (22 %), and it stays
-inside signoff's bound of a factor of 1.35 from its runs. The falling delays
-grew by up to 5.8 % at typ_1p20V_25C and 7.1 % at slow_1p08V_m40C, because
-each edge now starts settled.
+corners. Its largest difference at a grid point was 0.71 %, the rising slew
+at slow_1p08V_125C (3509 ps in the table, 3534 ps in its run). The former
+method's was 4.0 %, the falling delay at typ_1p20V_25C, which the unsettled
+start had shortened. Our rise plus fall energies are 7 to 18 % above
+signoff's, because our run also holds the mirror's slow settling after the
+output has switched, which signoff's shorter run leaves out, and they stand
+inside the check's bound. The input capacitance fell from 14.4 to 11.1 fF at
+typ_1p20V_25C (22 %), from 14.0 to 11.0 fF at slow_1p08V_125C (21 %) and
+from 13.1 to 9.8 fF at slow_1p08V_m40C (25 %), the redrawn layout included,
+and it lies inside the range of signoff's runs at every corner. The falling
+delays of the former layout grew by up to 5.8 % at typ_1p20V_25C and 7.1 %
+at slow_1p08V_m40C when each edge began to start settled.
 
 The shifter bench
 -----------------

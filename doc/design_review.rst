@@ -172,3 +172,38 @@ The shifters' extracted figures and an operating-point sweep of the kit's models
      - medium
      - Each fault's build remakes its target cell alone, and the dropped constraint is planted where it binds in the smallest cell.
      - The faults check and CI's wall time on two cores. The dropped-constraint fault remakes chb_lsup_dcvs_1 alone and the VDDL-contact fault chb_lsup_wcm_1 alone. The cells build side by side, and the test of each committed width reads the build's record instead of asking z3 again. Moving the dropped constraint to the smallest cell in which it binds comes with the C-element issue.
+
+Findings of the fourth review
+-----------------------------
+
+CI on two cores took 2231 s with two cells, about half of it in z3, so the build's question now takes the committed track assignment and access points as inputs, and characterisation steps finely only around its edges. One reviewer read the change against the requirements, with z3 and ngspice runs on the drawn shifters, and found four cases, U1 to U4, which *Design review of the architecture*, section Fourth round, gives in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - The hysteresis fault doubles MP4 or MN4 in the CDL. Doubling each device of the two shifters in turn, 6 of 17 changes added source or drain terminals when folded, which a committed assignment does not name, and 5 overran a row before z3, so the fault's build fails and counts as no catch.
+     - high
+     - A device that a fault resizes has its finger count stated in the generator input, so that its terminals stay, and fingers narrow enough that the resized device still fits its row.
+     - The hysteresis ``[[fault]]`` of chb_lsup_lk_1, built against the committed assignment, which comes with that cell. *Cell generator* states the rule.
+   * - U2
+     - At ss, -40 C with an 11 ns input slew, X crosses 38 ns and 313 ns after the input ramps. A 20 ns step everywhere put the fall transition 24 % off, and a 1 ns step over the input ramps alone 31 % off.
+     - high
+     - A first run finds the output's edges, and a fine run steps each of them, and each input ramp, at fifty steps or more over its 20 to 80 % part.
+     - ``tests/test_measure.py`` on the step schedule, and the accuracy test against a ten times finer step at each corner's smallest and largest slew, which comes with the characterisation cost issue.
+   * - U3
+     - nand2's committed answer puts access points in column 4 of 5. At 4 sites the test of one site less either refuses the input or asks only whether this one routing fits, which says nothing about width.
+     - medium
+     - The question of one site less is asked with the assignment free, as ``make widths`` asks it.
+     - ``tests/test_model.py``, which asks each library cell's one site less in a fresh process with its routes free, and the small cases' own width tests.
+   * - U4
+     - wcm's sat answer gives X one access point. If the search commits that, the build asks for one, and pinaccess with ``--fail hard`` fails a pin only with none, so a one-point pin passes unlisted.
+     - medium
+     - The search asks for two points per pin and commits what it finds, a pin committed with fewer is a listed miss, and CI's pinaccess fails a pin that has fewer points in the layout than its generator input commits.
+     - ``tests/test_routes.py`` on a pin committed with one point, ``tests/test_pinaccess.py`` on a pin short of its committed points, and ``make test``, which runs pinaccess with ``--committed`` on every built cell.

@@ -50,21 +50,74 @@ Via1 on one net keep V1.b. Metal1 and poly keep half a spacing from the
 cell's sides, and Metal2 keeps Mn.b from the sides and half of Mn.b from the
 rails' centre lines, so that any neighbour and the mirrored row may abut.
 
-The build asks one question: does the cell fit at the committed width,
-under the committed rlimit and seed? ``sat`` builds the cell, and ``unsat``
-or ``unknown`` fails it with the cell, the width and the limit. A placement
-that overruns a row fails with the same question before z3 is asked. A
-second, staged question asks for two access points on every pin and lists
-the pins that miss. ``make widths`` asks the same question at the committed
-width and each narrower one, and the narrowest ``sat`` is what we commit.
+Committed routes
+----------------
+
+The generator input commits the routing as well as the placement, under a
+table ``[routes.NET]`` for each net that has trunks. ``trunks`` lists the
+net's Metal1 trunks in order. A pin's first trunk names its ``track`` and
+is wide, and any other trunk says whether it is ``wide``, that is wide
+enough to carry a via. Every trunk after the first joins an earlier one,
+named by its index, by a Metal1 ``jog`` or a Metal2 ``link``. On VSS, VDD
+and VDDL the rail, or the VDDL foot, stands before the listed trunks and is
+named ``rail`` or ``foot``. ``reach`` says how each terminal reaches its net,
+``strip N`` by its own Metal1 strip onto trunk N and ``drop N`` by a Metal2
+drop. A terminal is named by its finger and side, such as ``MN1_2.d`` for
+the drain column of MN1's third finger (a column that two fingers share
+takes the left one's name), by its gate group, such as ``MN1.g``, or as
+``tie``. ``access`` lists a pin's access points as site columns on its first
+trunk. The heights and extents of trunks, strips, pads and links are left to
+z3. The search writes the table, and a layout engineer may edit it. From the
+inverter case:
+
+.. code-block:: toml
+
+   [routes.Y]
+   access = [2]
+   trunks = [{track = 5}, {wide = false, jog = 0}]
+   reach = {"MP.d" = "strip 0", "MN.d" = "strip 1"}
+
+   [routes.VSS]
+   trunks = []
+   reach = {"MN.s" = "strip rail"}
+
+The build asks one question: does the cell fit at the committed width, with
+its committed routes and access points, under the committed rlimit and seed?
+``sat`` builds the cell. ``unsat`` or ``unknown`` fails it with the cell,
+the width and the limit, and after ``unsat`` the build asks again with each
+committed choice as an assumption and names the first that the answer rests
+on, such as ``routes.A.access[4]``. An input that names a missing net,
+terminal or trunk, a track beyond the row or a column outside the cell fails
+before z3 is asked, as does a placement that overruns a row. A pin committed
+with fewer than two access points is a listed miss.
+
+``python3 -m cellgen.routes CELL --write`` (``make routes``) is the
+design-time search. It asks the model at the committed width with the
+routes free, under the generator input's ``search_rlimit``, then asks for two
+access points on every pin, and writes the answer's routes into the
+generator input below a marker line, replacing the routes that it wrote
+before. ``make widths`` asks the free model at the committed width and at
+each narrower one, and the narrowest ``sat`` is what we commit before the
+routes are searched at it.
+
+A planted fault that resizes a device must still build against the committed
+routes, so that its build asks a small question. The generator input of
+such a cell states the finger count of the device (``fingers``), so that
+the resized device keeps its terminals, and keeps its fingers narrow enough
+that the resized width still fits the row. We chose this over letting the
+fault's build search the routes freely, which would cost minutes of z3 in
+CI.
 
 Each build writes a record of its answer, ``build/cells/CELL.json``, with
-the width, seed, rlimit, result, rlimit used, seconds and z3 version, and
-prints the rlimit used and the seconds. The test of a library cell's
-committed width reads that record, and fails where there is none or where it
-differs from the generator input or the installed z3, so that CI asks each
-cell's question once. The same test still asks one site less, which the
-placement refuses for both shifters before z3 is asked.
+the width, seed, rlimit, whether the routes were committed, the result,
+rlimit used, seconds and z3 version, and prints the rlimit used and the
+seconds. The test of a library cell's committed width reads that record, and
+fails where there is none, where it differs from the generator input or the
+installed z3, where the routes were not committed, or where the rlimit used
+passes 20 million. So CI asks each cell's question once. The same test asks
+one site less with the routes free, as the search asks it, because the
+committed access columns need not exist in a narrower cell. The placement
+refuses both shifters at one site less before z3 is asked.
 
 Writer and views
 ----------------
@@ -139,7 +192,13 @@ With MPO in two fingers of 0.50 um, MP2's 0.15 um finger runs beneath MPO
 and MP1, and with MNO over the island MN2's four fingers alone set the lower
 right row. We commit 25 sites (12.00 um, 45.36 um2), two sites less than the
 0.13 um cell, against 7.26 um2 for sg13g2_buf_1 and 30.84 um2 for
-sg13g2_dlhq_1, with an rlimit of 500 million.
+sg13g2_dlhq_1. The search of its routes at that width
+(``make routes``, seed 1) used 238 million of its ``search_rlimit`` of 500
+million, as the free build had, and found access points A 2 and X 7. With
+those routes committed, the build's question uses 7.7 million of its rlimit
+of 20 million, in 7 s on one core beside another build, where the free
+question took 405 s. The committed routes drew a different layout from the
+free build's, and both configurations' checks pass on it.
 
 chb_lsup_wcm_1
 --------------
@@ -169,5 +228,8 @@ We did not look into why the stacked PMOS rows are unsat. Each count of
 rlimit used includes the staged access query, which runs after the decision
 question under its own limit, so the 29-site answer could use more than the
 600 million that bounds each question. We commit
-28 sites (13.44 um, 50.80 um2), two sites less than the 0.13 um cell, with
-an rlimit of 600 million.
+28 sites (13.44 um, 50.80 um2), two sites less than the 0.13 um cell. The
+search of its routes used 452 million of its ``search_rlimit`` of 600
+million and found access points A 2 and X 4. With those routes committed,
+the build's question uses 7.8 million of 20 million, in 8 s, where the free
+question took 874 s on this machine and 467 s in CI on two cores.

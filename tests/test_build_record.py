@@ -9,7 +9,7 @@ CONFIG = {"width_sites": 25, "seed": 1, "rlimit": 500}
 
 
 def record(tmp_path, **changes):
-    fields = {"cell": "test_cell", "width_sites": 25, "seed": 1, "rlimit": 500, "result": "sat",
+    fields = {"cell": "test_cell", "width_sites": 25, "seed": 1, "rlimit": 500, "routes": "free", "result": "sat",
               "rlimit_used": 200, "seconds": 1.0, "z3": z3.get_version_string(), **changes}
     path = tmp_path / "test_cell.json"
     path.write_text(json.dumps(fields))
@@ -34,6 +34,7 @@ def test_rlimit_used_up_to_the_limit_stands(tmp_path, used):
     ({"seed": 2}, "seed is 2"),
     ({"rlimit": 501}, "rlimit is 501"),
     ({"result": "unknown"}, "result is 'unknown'"),
+    ({"routes": "committed"}, "routes is 'committed'"),
     ({"z3": "nokit"}, "z3 is 'nokit'"),
     ({"rlimit_used": 501}, "rlimit_used 501"),
     ({"rlimit_used": 0}, "rlimit_used 0"),

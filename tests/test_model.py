@@ -164,16 +164,17 @@ def test_no_strip_reaches_past_the_rails(template, limit, answer):
 
 
 def solve_in_a_fresh_process(cell, width):
-    """The build's question for a committed cell, asked in a new interpreter as the build asks it.
+    """The model of a committed cell at another width, with its routes free, asked in a new interpreter.
 
-    z3's search depends on what the process solved before, so a cell that the build answers
-    sat can run out of its rlimit when asked after another cell in the same process.
+    A committed assignment names access columns that a narrower cell may lack, so the question
+    of one site less is asked as the search asks it. z3's search depends on what the process
+    solved before, so the question gets a process of its own.
     """
     code = "\n".join([
         "import json, tomllib",
         "from cellgen import cdl, model",
         "from cellgen.template import Template",
-        f"config = tomllib.load(open('cells/{cell}/{cell}.toml', 'rb'))",
+        f"config = model.free_config(tomllib.load(open('cells/{cell}/{cell}.toml', 'rb')))",
         f"config['width_sites'] = {width}",
         "try:",
         f"    answer = model.solve(model.CellModel(cdl.read('cells/{cell}/{cell}.cdl'), config, Template()))",
@@ -187,6 +188,9 @@ def solve_in_a_fresh_process(cell, width):
 
 LIBRARY_CELLS = sorted(path.parent.name for path in ROOT.glob("cells/*/*.toml") if path.stem == path.parent.name)
 
+# The build's question of a library cell, with its routes committed, stays under this count.
+BUILD_RLIMIT = 20_000_000
+
 
 @pytest.mark.parametrize("cell", LIBRARY_CELLS)
 def test_library_cell_was_built_at_its_committed_width_and_not_one_site_less(cell):
@@ -196,3 +200,12 @@ def test_library_cell_was_built_at_its_committed_width_and_not_one_site_less(cel
     width = config["width_sites"]
     result, message, _ = solve_in_a_fresh_process(cell, width - 1)
     assert result == "error" and f"{cell}: does it fit in {width - 1} sites?" in message
+
+
+@pytest.mark.parametrize("cell", LIBRARY_CELLS)
+def test_library_cell_builds_from_committed_routes_under_its_count(cell):
+    config = tomllib.load(open(ROOT / f"cells/{cell}/{cell}.toml", "rb"))
+    record = build.read_record(ROOT / "build" / "cells" / f"{cell}.json", config)
+    assert record["routes"] == "committed"
+    assert config["rlimit"] <= BUILD_RLIMIT
+    assert record["rlimit_used"] <= config["rlimit"]

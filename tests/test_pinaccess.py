@@ -227,3 +227,31 @@ def test_command_line_fails_on_a_missing_gds(tmp_path):
                            str(tmp_path / "r.md")], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0
     assert done.stderr.count("\n") == 1 and "no such GDS file" in done.stderr
+
+
+# access points that the generator input commits
+def generator_input(tmp_path, access):
+    path = tmp_path / "pinaccess_bar.toml"
+    path.write_text(f'pins = ["A"]\n\n[routes.A]\naccess = {access}\n')
+    return str(tmp_path / "{cell}.toml")
+
+
+@pytest.mark.parametrize("access, status", [([1, 2, 3], 0), ([1, 2, 3, 4], 1)])
+def test_a_pin_short_of_its_committed_points_fails(capsys, tmp_path, access, status):
+    pattern = generator_input(tmp_path, access)
+    code, out, _ = run(capsys, CASES / "pinaccess_bar.gds", "--out", tmp_path / "r.md", "--fail", "hard",
+                       "--committed", pattern)
+    assert code == status
+    assert ("fewer access points than committed: A 3 of 4" in out) == (status == 1)
+
+
+@pytest.mark.parametrize("text, reason", [(None, "cannot read the generator input"),
+                                          ("pins = [\n", "pinaccess_bar.toml"),
+                                          ('pins = ["A"]\n', "commits no routes"),
+                                          ('pins = ["A"]\n[routes.A]\naccess = []\n', "pin A commits no access point")])
+def test_a_missing_or_garbled_generator_input_fails(capsys, tmp_path, text, reason):
+    if text is not None:
+        (tmp_path / "pinaccess_bar.toml").write_text(text)
+    code, _, err = run(capsys, CASES / "pinaccess_bar.gds", "--out", tmp_path / "r.md",
+                       "--committed", str(tmp_path / "{cell}.toml"))
+    assert code == 2 and reason in err

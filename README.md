@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` builds every cell that has a generator input into `build/`, side by side on `nproc` jobs, has `signoff extract` write each configuration's extracted netlists, characterises those netlists into `build/lib/`, and places and routes the reference row block into `build/block/refrow/`. A shifter's z3 question takes four to ten minutes, the characterisation two to three minutes on eight cores (the cold corner's microsecond edges take most of it), and the block under a minute. `make test` runs the unit tests, counts the access points of every built cell's pins with the independent checker and fails on a pin with none, then runs `signoff run` on `signoff/chb_ref.toml` and on `signoff/chb.toml`, prints the pending list, and fails when either configuration fails. CI runs exactly these two commands in `.ci/run`, after installing what they need.
+`make` builds every cell that has a generator input into `build/`, side by side on `nproc` jobs, has `signoff extract` write each configuration's extracted netlists, characterises those netlists into `build/lib/`, and places and routes the reference row block into `build/block/refrow/`. A shifter's z3 question takes seconds, because its generator input commits the routes and access points, the characterisation some four minutes on two cores (the cold corner's microsecond edges take most of it), and the block under a minute. `make test` runs the unit tests, counts the access points of every built cell's pins with the independent checker and fails on a pin with none or with fewer than its generator input commits, then runs `signoff run` on `signoff/chb_ref.toml` and on `signoff/chb.toml`, prints the pending list, and fails when either configuration fails. CI runs exactly these two commands in `.ci/run`, after installing what they need.
 
 ## Sign-off
 
@@ -46,7 +46,8 @@ The specification's limits are locked. `signoff/chb_ref.limits.toml` and `signof
 | `make datasheets` | runs the shifter bench through `signoff sim` on the cell and on the kit's sg13g2_buf_1 and sg13g2_dlhq_1, and writes `doc/datasheets/` |
 | `make pinaccess` | counts each pin's Metal2 access points in the built GDS with the independent checker, into `reports/pin_access.md`, and compares them with the router's in the block, into `reports/pin_access_block.md` |
 | `make drc` | runs the kit's DRC deck on each freshly built cell and lists each marker's rule and place, the designer's quick loop |
-| `make widths` | asks the model at each cell's committed width and each narrower one, to find the narrowest that is sat, which we then commit |
+| `make widths` | asks the model, with the routes free, at each cell's committed width and each narrower one, to find the narrowest that is sat, which we then commit |
+| `make routes` | asks the model at each cell's committed width with the routes free, the design-time search of some ten minutes a shifter, and writes the routes and access points that it found into the generator input, to be committed |
 | `python3 -m benches.sizing CELL sweep` | runs the shifter bench on a shifter's schematic, folded as the generator folds it, for each size in `cells/CELL/sizing/sizing.toml`, and judges each by the cell's specification rows |
 | `make clean` | removes `build/` |
 

@@ -6,10 +6,9 @@ We compared the detailed router's access points in `build/block/refrow/pin_acces
 
 | cell | pin | pinaccess, one orientation | pinaccess, placed orientations | OpenROAD | differences |
 |---|---|---|---|---|---|
-| chb_lsup_dcvs_1 (MX, R0) | A | 2 | 4 | 6 | 2 |
+| chb_lsup_dcvs_1 (MX, R0) | A | 9 | 18 | 18 | 0 |
 | chb_lsup_dcvs_1 (MX, R0) | X | 7 | 14 | 14 | 0 |
 
 ## Differences
 
-- chb_lsup_dcvs_1 A at (5.28, 1.68) um: on a track crossing, where pinaccess finds no room for the via and its pad.
-- chb_lsup_dcvs_1 A at (5.28, 2.1) um: on a track crossing, where pinaccess finds no room for the via and its pad.
+The two agree point for point.
