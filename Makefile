@@ -20,6 +20,9 @@ ROUTE_CELLS := $(addprefix routes-,$(CELLS))
 
 all: char block
 
+# A line with the time at the start and end of each stage, from which CI's log gives each stage's wall time.
+stamp = echo "stage $(1) $(2) $$(date +%s)"
+
 # Each cell's z3 question runs on one core, so the cells build side by side.
 cells:
 	$(MAKE) -j$(JOBS) $(BUILD_CELLS)
@@ -27,14 +30,18 @@ cells:
 # The generator runs every time, so that a patched copy of the tree always
 # remakes its views instead of keeping the old ones in build/.
 $(BUILD_CELLS): build-%:
+	@$(call stamp,build-$*,start)
 	$(PYTHON) -m cellgen.build $*
+	@$(call stamp,build-$*,end)
 
 # Characterise the netlists that signoff extracts, as signoff's arcs check simulates them.
 extract: cells
-	$(foreach config,$(CONFIGS),$(SIGNOFF) extract $(config) &&) true
+	for config in $(CONFIGS); do $(call stamp,extract-$$config,start); \
+		$(SIGNOFF) extract $$config || exit 1; $(call stamp,extract-$$config,end); done
 
 char: extract
-	$(foreach config,$(CONFIGS),$(PYTHON) -m char $(config) &&) true
+	for config in $(CONFIGS); do $(call stamp,char-$$config,start); \
+		$(PYTHON) -m char $$config || exit 1; $(call stamp,char-$$config,end); done
 
 # The reference row, placed and routed by OpenROAD-flow-scripts from scratch
 # every time, since the flow does not know that our GDS and LEF can change.
@@ -45,10 +52,12 @@ block: cells
 	$(MAKE) block-flow
 
 block-flow:
+	@$(call stamp,block-refrow,start)
 	rm -rf $(BLOCK_RESULTS) $(BLOCK_WORK)
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/refrow/config.mk \
 		WORK_HOME=$(BLOCK_WORK) RESULTS_DIR=$(BLOCK_RESULTS) LOG_DIR=$(BLOCK_WORK)/logs \
 		REPORTS_DIR=$(BLOCK_WORK)/reports OBJECTS_DIR=$(BLOCK_WORK)/objects NUM_CORES=$$(nproc)
+	@$(call stamp,block-refrow,end)
 
 lef: cells
 	mkdir -p lef
@@ -74,10 +83,13 @@ pinaccess: block
 # and fail when any configuration failed. The generator input commits each
 # pin's access points, and the independent checker confirms them on each built cell.
 test:
+	@$(call stamp,pytest,start)
 	$(PYTHON) -m pytest -q tests
+	@$(call stamp,pytest,end)
 	$(PYTHON) -m pinaccess $(CELLS:%=build/gds/%.gds) --out build/pin_access.md --fail hard \
 		--committed 'cells/{cell}/{cell}.toml'
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	status=0; for config in $(CONFIGS); do $(call stamp,signoff-$$config,start); \
+		$(SIGNOFF) run $$config || status=1; $(call stamp,signoff-$$config,end); done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

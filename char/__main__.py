@@ -7,10 +7,12 @@ A failed or unparsed run stops the characterisation with no library written.
 """
 
 import argparse
+import concurrent.futures
 import multiprocessing
 import os
 import re
 import sys
+import threading
 import time
 import tomllib
 from pathlib import Path
@@ -99,12 +101,14 @@ class Runner:
             folders.put(str(folder))
         self.pool = multiprocessing.Pool(workers, initializer=_start_worker, initargs=(folders,))
         self.count = 0
+        self.lock = threading.Lock()
 
     def map(self, jobs):
         results = {}
         for job, figures in self.pool.imap_unordered(_job, jobs):
             results[(job[0], job[1].name, job[2].name, job[3])] = figures
-        self.count += len(jobs)
+        with self.lock:
+            self.count += len(jobs)
         return results
 
     def close(self):
@@ -212,13 +216,19 @@ def kit_netlist():
     return path
 
 
+def cores():
+    """The cores that this process may run on, which a CI job under taskset limits."""
+    return len(os.sched_getaffinity(0))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m char")
     parser.add_argument("config")
     parser.add_argument("--out", default="build/lib")
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--runs", default="build/char")
-    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    parser.add_argument("--workers", type=int, default=cores(),
+                        help="ngspice sessions at once, by default the cores that this process may use")
     options = parser.parse_args(argv)
 
     started = time.monotonic()
@@ -227,7 +237,7 @@ def main(argv=None):
         corners, cells = read_config(options.config)
         netlist = kit_netlist()
         runner = Runner(options.runs, options.workers)
-        written = []
+        libraries = []
         for corner, file_name in corners:
             library = liberty.Library(Path(file_name).stem, corner.process, corner.vdd, corner.vddl,
                                       corner.temp, GENERATOR)
@@ -236,7 +246,19 @@ def main(argv=None):
                 if not extracted.is_file():
                     raise ConfigError(f"{extracted}: no extracted netlist (run signoff extract)")
                 cell = measure.Cell(name, ports, str(extracted.resolve()))
-                library.cells.append(characterise(runner, cell, corner, lef_area(lef, name), netlist, print))
+                library.cells.append((cell, lef_area(lef, name)))
+            libraries.append((corner, file_name, library))
+
+        # Each corner's cells go through their steps in a thread of their own, so that the workers
+        # find sessions of another corner to run while one corner waits for its last.
+        def one_corner(corner, library):
+            library.cells = [characterise(runner, cell, corner, area, netlist, print)
+                             for cell, area in library.cells]
+        with concurrent.futures.ThreadPoolExecutor(len(libraries)) as threads:
+            for done in [threads.submit(one_corner, corner, library) for corner, _, library in libraries]:
+                done.result()
+        written = []
+        for _corner, file_name, library in libraries:
             out = Path(options.out) / file_name
             out.parent.mkdir(parents=True, exist_ok=True)
             out.write_text(liberty.write(library))

@@ -108,9 +108,14 @@ def schedule(slew, corner):
 
 
 # Integration: gear with a truncation error tolerance far under ngspice's default of 7, so that
-# ngspice itself steps finely wherever a node moves. On the shifters and the kit's inverter this
-# puts 50 or more time points on most edges in one run, where the default put 2 to 6.
-OPTIONS = ".option method=gear trtol=0.001 chgtol=1e-16"
+# ngspice itself steps finely wherever a node moves. On chb_lsup_wcm_1's output edges at the
+# typical corner this put 61 to 74 time points in one run, where the default put 2 to 6.
+TRTOL = 0.001
+
+
+def options(trtol=TRTOL):
+    return f".option method=gear trtol={trtol!r} chgtol=1e-16"
+
 
 # Time points over the 20 to 80 % part of every edge that a run measures, and the largest step
 # as a share of the settling window.
@@ -206,18 +211,19 @@ def short(edges):
     return [edge for edge in edges if edge.points < EDGE_STEPS]
 
 
-def resolved(describe, run, edges_of, fine_for):
+def resolved(describe, run, edges_of, fine_for, start=()):
     """Run, then run again with fine regions over each edge short of points, and fail if still short.
 
     run(regions) gives a run's figures, edges_of(figures) the edges that it measured, and
-    fine_for(edge) the fine region of an edge.
+    fine_for(edge) the fine region of an edge. The first run takes the regions of start. The
+    figures come back with the regions of the run that gave them.
     """
-    regions = []
+    regions = list(start)
     for attempt in range(FINE_RUNS + 1):
         figures = run(regions)
         missed = short(edges_of(figures))
         if not missed:
-            return figures
+            return figures, regions
         if attempt < FINE_RUNS:
             kept = [region for region in regions
                     if not any(region.start <= edge.last and edge.first <= region.stop for edge in missed)]
@@ -230,7 +236,7 @@ def resolved(describe, run, edges_of, fine_for):
 
 def row_deck(cell, corner):
     """The netlist of a row's session: its input, load and tick source are set by alter before each run."""
-    return "\n".join([f"* {cell.name}, a row of points", corner.header(), OPTIONS, f".include {cell.netlist}",
+    return "\n".join([f"* {cell.name}, a row of points", corner.header(), options(), f".include {cell.netlist}",
                       *supplies(cell, corner.vdd, corner.vddl),
                       "VA a 0 pwl(0 0 1 0)",
                       "CL x 0 1f",
@@ -249,21 +255,34 @@ def half_commands(cell, corner, slew, load, rising, regions):
     ngspice echoes six digits, so each time goes out as a difference of two nearby times.
     """
     swing = cell.swing(corner)
-    vdd = corner.vdd
     ramp, window, up, stop = schedule(slew, corner)
+    corners = (up, up + ramp)
+    describe = f"{cell.name} at {corner.name}, slew {slew * 1e9:.4g} ns and load {load * 1e12:.4g} pF"
+    commands = [f"alter CL = {load!r}",
+                f"alter @VA[pwl] = {pwl(input_corners(rising, swing, ramp, window, up, stop))}",
+                f"alter @VTICK[pwl] = {tick_pwl(regions, corners, describe)}",
+                f"tran {min(ramp, window) / EDGE_STEPS!r} {stop + window / 100!r} 0 {window / WINDOW_STEPS!r}",
+                *measures(cell, corner, slew, rising),
+                "destroy all"]
+    return commands, describe
+
+
+def input_corners(rising, swing, ramp, window, up, stop):
     low, high = (0.0, swing) if rising else (swing, 0.0)
+    return [(0, low), (up, low), (up + ramp, high), (stop + window, high)]
+
+
+def measures(cell, corner, slew, rising):
+    """The measurements of one half and the echoes of FIGURES."""
+    swing = cell.swing(corner)
+    vdd = corner.vdd
+    ramp, _window, up, stop = schedule(slew, corner)
     output_rises = rising != cell.inverting
     a_edge = "rise" if rising else "fall"
     x_edge = "rise" if output_rises else "fall"
     a_first, a_last = (SLEW_LOW, SLEW_HIGH) if rising else (SLEW_HIGH, SLEW_LOW)
     x_first, x_last = (SLEW_LOW, SLEW_HIGH) if output_rises else (SLEW_HIGH, SLEW_LOW)
-    corners = (up, up + ramp)
-    describe = f"{cell.name} at {corner.name}, slew {slew * 1e9:.4g} ns and load {load * 1e12:.4g} pF"
-    commands = [f"alter CL = {load!r}",
-                f"alter @VA[pwl] = {pwl([(0, low), (up, low), (up + ramp, high), (stop + window, high)])}",
-                f"alter @VTICK[pwl] = {tick_pwl(regions, corners, describe)}",
-                f"tran {min(ramp, window) / EDGE_STEPS!r} {stop + window / 100!r} 0 {window / WINDOW_STEPS!r}",
-                f"let p_supply = {supply_power(cell)}",
+    commands = [f"let p_supply = {supply_power(cell)}",
                 f"meas tran a_half when v(a)={DELAY_SHARE * swing!r} {a_edge}=1",
                 f"meas tran a_first when v(a)={a_first * swing!r} {a_edge}=1",
                 f"meas tran a_last when v(a)={a_last * swing!r} {a_edge}=1",
@@ -279,13 +298,11 @@ def half_commands(cell, corner, slew, load, rising, regions):
                 "let points = mean((time ge x_first) * (time le x_last)) * length(time)",
                 f"let input_start = a_first - {up!r}",
                 "let input_points = mean((time ge a_first) * (time le a_last)) * length(time)"]
-    commands += [f'echo "{name} = $&{name}"' for name in FIGURES]
-    commands.append("destroy all")
-    return commands, describe
+    return commands + [f'echo "{name} = $&{name}"' for name in FIGURES]
 
 
-def half(session, cell, corner, slew, load, rising):
-    """The figures of one half of a point, resolved to EDGE_STEPS points on every edge."""
+def half(session, cell, corner, slew, load, rising, start=()):
+    """The figures of one half of a point, resolved to EDGE_STEPS points on every edge, and its regions."""
     ramp, _window, up, stop = schedule(slew, corner)
     output_rises = rising != cell.inverting
 
@@ -302,9 +319,9 @@ def half(session, cell, corner, slew, load, rising):
         return input_region(slew, ramp, up) if edge.name.endswith("input") else edge_region(edge)
 
     describe = half_commands(cell, corner, slew, load, rising, [])[1]
-    figures = resolved(describe, run, edges, fine)
+    figures, regions = resolved(describe, run, edges, fine, start)
     figures["stop"] = stop
-    return figures
+    return figures, regions
 
 
 def row(cell, corner, slew_ns, loads_pf, folder, leakage_w):
@@ -313,10 +330,18 @@ def row(cell, corner, slew_ns, loads_pf, folder, leakage_w):
     swing = cell.swing(corner)
     vdd = corner.vdd
     points = {}
+    # An input ramp that needed a fine region at one load needs it at the next, so it starts with one.
+    ramp, _window, up, _stop = schedule(slew, corner)
+    ramp_region = input_region(slew, ramp, up)
+    start = {True: [], False: []}
     with ngspice.Session(row_deck(cell, corner), folder, name="row") as session:
         for load_pf in loads_pf:
             load = load_pf * 1e-12
-            halves = {rising: half(session, cell, corner, slew, load, rising) for rising in (True, False)}
+            halves = {}
+            for rising in (True, False):
+                halves[rising], regions = half(session, cell, corner, slew, load, rising, start[rising])
+                if ramp_region in regions:
+                    start[rising] = [ramp_region]
             output_rise = halves[not cell.inverting]
             output_fall = halves[cell.inverting]
             if output_rise["x_end"] < SLEW_HIGH * vdd or output_fall["x_end"] > SLEW_LOW * vdd:
@@ -338,6 +363,37 @@ def row(cell, corner, slew_ns, loads_pf, folder, leakage_w):
                 "fall_capacitance": halves[False]["charge"] / swing * 1e12,
             }
     return points
+
+
+def reference_half(cell, corner, slew_ns, load_pf, rising, folder, factor=10):
+    """One half of a point with every step factor times finer, to judge the figures of half().
+
+    The half runs first as half() runs it. Then a batch deck, whose tick source has no alter line
+    to outgrow, runs it again with a largest step, a truncation error tolerance and a tick
+    spacing over the input's ramp and the output's edge all factor times smaller.
+    """
+    slew, load = slew_ns * 1e-9, load_pf * 1e-12
+    with ngspice.Session(row_deck(cell, corner), folder, name="row") as session:
+        ours, _regions = half(session, cell, corner, slew, load, rising)
+    swing = cell.swing(corner)
+    ramp, window, up, stop = schedule(slew, corner)
+    output = Edge("output", up + ours["start"], up + ours["start"] + ours["transition"], EDGE_STEPS)
+    regions = [Region(region.start, region.stop, region.step / factor)
+               for region in (input_region(slew, ramp, up), edge_region(output))]
+    times = ticks(regions, (up, up + ramp))
+    corners = input_corners(rising, swing, ramp, window, up, stop)
+    body = [options(TRTOL / factor), *supplies(cell, corner.vdd, corner.vddl),
+            "VA a 0 pwl(" + " ".join(f"{time:.12g} {value:.12g}" for time, value in corners) + ")",
+            f"CL x 0 {load!r}",
+            "VTICK tick 0 pwl(0 0",
+            *[f"+ {time:.12g} 0" for time in times],
+            "+ )",
+            "RTICK tick 0 1k"]
+    control = [f"tran {min(ramp, window) / (EDGE_STEPS * factor)!r} {stop + window / 100!r} 0 "
+               f"{window / (WINDOW_STEPS * factor)!r}",
+               *measures(cell, corner, slew, rising)]
+    text = deck(f"{cell.name}, reference half", corner, cell, body, control)
+    return ours, ngspice.run(text, folder, FIGURES, name="reference")
 
 
 def point(cell, corner, slew_ns, load_pf, folder, leakage_w):
@@ -373,7 +429,7 @@ def driver_slew(cell, corner, folder, kit_netlist, slew_ns):
     swing = cell.swing(corner)
     slew = slew_ns * 1e-9
     ramp, window, up, stop = schedule(slew, corner)
-    deck = "\n".join([f"* {cell.name} VDDL driver", corner.header(), OPTIONS, f".include {cell.netlist}",
+    deck = "\n".join([f"* {cell.name} VDDL driver", corner.header(), options(), f".include {cell.netlist}",
                       f".include {kit_netlist}", *supplies(cell, corner.vdd, corner.vddl),
                       "VIN in 0 pwl(0 0 1 0)",
                       "XI1 mid in vddl 0 sg13g2_inv_1",
@@ -407,6 +463,6 @@ def driver_slew(cell, corner, folder, kit_netlist, slew_ns):
                 return [Edge(f"{'rising' if rising else 'falling'} driver", up + figures["start"],
                              up + figures["start"] + figures["transition"], figures["points"])]
 
-            figures = resolved(describe, run, edges, edge_region)
+            figures, _regions = resolved(describe, run, edges, edge_region)
             slews[edge] = figures["transition"] * 1e9
     return slews

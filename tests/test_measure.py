@@ -139,6 +139,36 @@ def test_a_point_that_a_fine_run_resolves_passes():
 
     def run(regions):
         return {"points": next(counts), "regions": regions}
-    figures = measure.resolved("chb_x", run, lambda figures: [edge(figures["points"], span=1e-9)],
-                               measure.edge_region)
-    assert figures["points"] == 60 and figures["regions"][0].step < 1e-9 / measure.EDGE_STEPS
+    figures, regions = measure.resolved("chb_x", run, lambda figures: [edge(figures["points"], span=1e-9)],
+                                        measure.edge_region)
+    assert figures["points"] == 60 and regions == figures["regions"]
+    assert regions[0].step < 1e-9 / measure.EDGE_STEPS
+
+
+# Workers and a run without an edge
+
+def test_workers_follow_the_cores_that_the_process_may_use(monkeypatch):
+    from char import __main__ as characteriser
+    monkeypatch.setattr(characteriser.os, "sched_getaffinity", lambda pid: {3})
+    assert characteriser.cores() == 1
+    monkeypatch.setattr(characteriser.os, "sched_getaffinity", lambda pid: set(range(16)))
+    assert characteriser.cores() == 16
+
+
+def test_more_workers_than_sessions_run_every_session_once(tmp_path):
+    from char import __main__ as characteriser
+    runner = characteriser.Runner(tmp_path, 4)
+    try:
+        found = runner.map([("leakage", model(False), CORNER, ())])
+    finally:
+        runner.close()
+    assert found[("leakage", "chb_model_rc", CORNER.name, ())]["low"] == pytest.approx(LEAKAGE_W, rel=1e-3)
+    assert runner.count == 1
+
+
+def test_a_point_whose_output_never_moves_fails(tmp_path):
+    # X sits at three quarters of VDD whatever A does, so no edge of X lies in the run.
+    divider = Path(__file__).resolve().parent / "cases" / "bench" / "divider.spice"
+    cell = measure.Cell("chb_model_divider", PORTS, str(divider))
+    with pytest.raises(ngspice.SimulationError, match="x_half"):
+        measure.point(cell, CORNER, 0.0186, LOAD_PF, tmp_path, 0.0)
