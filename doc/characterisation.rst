@@ -52,9 +52,12 @@ along each axis, at the least, middle and greatest value of the other axis.
 Where a delay or slew table misses its midpoint by more than 5 % and by more
 than 2 ps, the midpoint joins the index and its row or column is simulated
 in full. The points of one input slew run in turn in one ngspice session,
-kept open in pipe mode, so that the kit's models load once for them. The
-sessions go to a pool of workers, each single-threaded in its own folder,
-with the seed fixed at 1. A run that ngspice fails, that prints an error, or
+kept open in pipe mode, so that the kit's models load once for them, and a
+ramp that needed fine ticks at one load starts with them at the next. The
+sessions go to a pool of as many workers as the cores that the process may
+use, each single-threaded in its own folder, with the seed fixed at 1, and
+the corners go through their steps side by side, so that no worker waits
+while a corner finishes. *CI time* gives each stage's time on two cores. A run that ngspice fails, that prints an error, or
 that lacks a figure stops the characterisation, and no library is written.
 
 The specify block takes each edge's delay at 0.1 pF and at the measured
@@ -81,6 +84,18 @@ at every corner of a PWL source and has no step of its own for part of a
 run. An edge still short of fifty points after two fine runs fails the
 point, which names it. ngspice prints six digits, so each time leaves the
 deck as a difference of two nearby times.
+
+The method is sound where a run with every step ten times finer gives the
+same figures. ``tests/test_char_accuracy.py`` runs each shifter at each of
+its corners, at the smallest and the largest slew of its committed table,
+into 1 fF, where the output's edges are fastest, once as ``char`` runs it
+and once with the largest step, the truncation error tolerance and every
+tick spacing ten times smaller. It asks for delays and transitions within
+1 % and each run's energy within 2 %. On the 20 cases of the two shifters,
+run on the working tree of the characterisation cost change, the largest
+differences were 0.016 % in delay, 0.030 % in transition and 0.021 % in
+energy. A case that missed would stay in as an expected failure on the
+pending list, and none does.
 
 Before this method a point had one run with its largest step at a
 thousandth of the window but never over 1 ns, which left 0.2 ns at the

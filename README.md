@@ -66,7 +66,7 @@ The specification's limits are locked. `signoff/chb_ref.limits.toml` and `signof
 | `reports/` | short generated reports, such as the pin-access counts |
 | `lef/`, `lib/` | committed LEF and Liberty, generated and marked so |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `doc/` | row template, generator, characterisation, reference row block, design review and datasheets |
+| `doc/` | row template, generator, characterisation, CI time, reference row block, design review and datasheets |
 | `tests/` | unit tests, own test inputs and planted faults |
 
 The channelbridge block itself comes once the central cells are drawn.
