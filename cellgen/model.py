@@ -804,6 +804,16 @@ def free_config(config):
     return free
 
 
+def question(cell_model):
+    """The generator input, cell name, rlimit and solver of a question, and z3's count before it.
+
+    z3 counts resources for the whole process, so a solve's use is the rise of that count.
+    """
+    limit = cell_model.config["rlimit"]
+    cell_model.solver.set("rlimit", limit)
+    return cell_model.config, cell_model.circuit.name, limit, cell_model.solver, rlimit_count(cell_model.solver)
+
+
 def solve(cell_model):
     """Ask whether the cell fits at its committed width: with its committed routes, or with them free."""
     if cell_model.fixed is not None:
@@ -817,12 +827,7 @@ def solve_fixed(cell_model):
     Where z3 answers unsat, the question is asked again with each committed choice as an
     assumption, so that the message can name a choice that the answer rests on.
     """
-    config = cell_model.config
-    name = cell_model.circuit.name
-    limit = config["rlimit"]
-    solver = cell_model.solver
-    solver.set("rlimit", limit)
-    start = rlimit_count(solver)
+    config, name, limit, solver, start = question(cell_model)
     solver.push()
     solver.add([constraint for _, constraint in cell_model.fixed])
     result = solver.check()
@@ -852,13 +857,7 @@ def solve_fixed(cell_model):
 
 def solve_free(cell_model):
     """Ask whether the cell fits at its committed width, then ask for two access points per pin."""
-    config = cell_model.config
-    name = cell_model.circuit.name
-    limit = config["rlimit"]
-    solver = cell_model.solver
-    solver.set("rlimit", limit)
-    # z3 counts resources for the whole process, so a solve's use is the rise of that count.
-    start = rlimit_count(solver)
+    config, name, limit, solver, start = question(cell_model)
     result = solver.check()
     used = rlimit_count(solver) - start
     if result != z3.sat:
