@@ -7,6 +7,7 @@ A simulation that fails, or a cell that does not convert at the corner's own
 supplies, ends the bench with a non-zero exit and no figures.
 """
 
+import argparse
 import math
 import os
 import sys
@@ -34,6 +35,13 @@ ROLES = {"A": "a", "D": "a", "X": "x", "Q": "x", "VDDL": "vddl", "VDD": "vdd", "
 FIGURES = ("tpd_lh_ns", "tpd_hl_ns", "tpd_ns", "static_power_low_pw", "static_power_high_pw",
            "static_power_pw", "energy_fj", "energy_internal_fj", "vddl_min_mv", "cap_a_ff",
            "power_up_mv")
+THRESHOLDS = ("vth_rise_mv", "vth_fall_mv", "hysteresis_mv")
+
+# Each slope of the threshold triangle lasts this many periods of the corner's event rate. The
+# nodes of chb_lsup_lk_1's Schmitt input move on subthreshold currents, and at 200 periods they
+# still lagged A by several millivolts, where at this rate halving it moves a threshold by under
+# 0.3 mV on its schematic.
+TRIANGLE_PERIODS = 51200
 
 
 class BenchError(Exception):
@@ -189,6 +197,35 @@ def power_up(cell, corner):
                        expect=("x_end",))
 
 
+# Steps over each slope of the triangle, finer on each try. A Schmitt input flips at its trip
+# point faster than ngspice can shorten a step of a two-thousandth of a slope at the cold corner,
+# where it stopped with "timestep too small".
+TRIANGLE_STEPS = (2000, 20000, 200000)
+
+
+def thresholds(cell, corner, periods=TRIANGLE_PERIODS):
+    """Levels of A at which X crosses VDD/2 as A rises slowly to its swing and falls back."""
+    level = input_level(cell, corner)
+    slope = periods * corner.period
+    start = slope / 100
+    body = [*supplies(cell, corner.vdd, level),
+            f"VA a 0 pwl(0 0 {start} 0 {start + slope} {level} {start + 2 * slope} 0)",
+            f"CL x 0 {LOAD_F}"]
+    for steps in TRIANGLE_STEPS:
+        control = [f"tran {slope / (2 * steps)} {start + 2 * slope} 0 {slope / steps}",
+                   f"meas tran vth_rise find v(a) when v(x)={corner.vdd / 2} rise=1",
+                   f"meas tran vth_fall find v(a) when v(x)={corner.vdd / 2} fall=1",
+                   'echo "vth_rise = $&vth_rise"',
+                   'echo "vth_fall = $&vth_fall"']
+        try:
+            figures = ngspice.run(deck(corner, cell, body, control), corner.folder, name="thresholds",
+                                  expect=("vth_rise", "vth_fall"))
+            return figures["vth_rise"], figures["vth_fall"]
+        except ngspice.SimulationError as error:
+            if steps == TRIANGLE_STEPS[-1] or "Timestep too small" not in str(error):
+                raise
+
+
 def input_level(cell, corner):
     return corner.vddl if cell.shifts else corner.vdd
 
@@ -253,15 +290,24 @@ def measure(cell, corner):
     return figures
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 benches/shifter.py")
+    parser.add_argument("--thresholds", action="store_true",
+                        help="also print the input's switching thresholds and their difference")
+    options = parser.parse_args(argv)
     try:
         corner = Corner.from_environment(os.environ)
         cell = read_cell(corner.netlist)
         figures = measure(cell, corner)
+        names = FIGURES
+        if options.thresholds:
+            rise, fall = thresholds(cell, corner)
+            figures.update(vth_rise_mv=rise * 1e3, vth_fall_mv=fall * 1e3, hysteresis_mv=(rise - fall) * 1e3)
+            names += THRESHOLDS
     except (BenchError, ngspice.SimulationError) as error:
         print(f"shifter bench: {error}", file=sys.stderr)
         return 1
-    for name in FIGURES:
+    for name in names:
         print(f"{name} = {figures[name]:.6g}")
     return 0
 

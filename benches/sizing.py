@@ -7,7 +7,7 @@ so that the figures stand near the extracted cell's. The shifter bench measures
 each size at every point of the cell's specification, and the specification's own
 rows judge it.
 
-Usage: python3 -m benches.sizing CELL [sweep | power_up | extracted [--point NAME] [--limits FILE]]
+Usage: python3 -m benches.sizing CELL [sweep | power_up | tolerance | extracted [--point NAME] [--limits FILE]]
 """
 
 import argparse
@@ -100,7 +100,7 @@ def points_and_rows(limits, cell):
         owner, _, figure = spec.get("figure", "").partition(".")
         if owner != cell:
             continue
-        if figure not in shifter.FIGURES:
+        if figure not in shifter.FIGURES + shifter.THRESHOLDS:
             raise SizingError(f"{spec['name']}: the shifter bench prints no {figure}")
         at = spec.get("at", {})
         if set(at) - {"vdd"}:
@@ -140,12 +140,26 @@ def parse_overrides(text):
     return overrides
 
 
+def placement(cell, root=ROOT):
+    """The rows and finger counts of the cell's generator input, or of its sizing file before it is drawn."""
+    folder = root / "cells" / cell
+    path = folder / f"{cell}.toml"
+    if not path.is_file():
+        path = folder / "sizing" / "sizing.toml"
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    if path.name == "sizing.toml":
+        config = config.get("placement", {})
+    if "rows" not in config:
+        raise SizingError(f"{path}: no rows to fold the devices into")
+    return config
+
+
 def folded(cell, overrides, wiring_ff, root=ROOT):
     """The cell's subcircuit with each device split into the fingers that the generator draws."""
     folder = root / "cells" / cell
     circuit = cdl.read(folder / f"{cell}.cdl")
-    with open(folder / f"{cell}.toml", "rb") as handle:
-        config = tomllib.load(handle)
+    config = placement(cell, root)
     template = Template()
     row_of = {entry.lstrip("-"): name for name, entries in config["rows"].items()
               for entry in entries if not entry.startswith("+")}
@@ -185,17 +199,34 @@ def header(folder, process, temp):
     return str(path)
 
 
-def measure(job):
-    """One size at one point: its figures, or the bench's reason where it does not convert."""
-    size, point, netlist_text, out = job
+def bench_corner(size, point, netlist_text, out):
     folder = Path(out) / size / point.name.replace("@", "_")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "dut.spice").write_text(netlist_text)
-    corner = shifter.Corner(vdd=point.vdd, vddl=point.vddl, freq_hz=point.freq_hz,
-                            header=header(folder, point.process, point.temp),
-                            netlist=str(folder / "dut.spice"), folder=folder)
+    return shifter.Corner(vdd=point.vdd, vddl=point.vddl, freq_hz=point.freq_hz,
+                          header=header(folder, point.process, point.temp),
+                          netlist=str(folder / "dut.spice"), folder=folder)
+
+
+def with_thresholds(figures, cell, corner):
+    rise, fall = shifter.thresholds(cell, corner)
+    figures.update(vth_rise_mv=rise * 1e3, vth_fall_mv=fall * 1e3, hysteresis_mv=(rise - fall) * 1e3)
+    return figures
+
+
+def measure(job):
+    """One size at one point: its figures, or the bench's reason where it does not convert.
+
+    The input's thresholds join the figures where a row of the cell asks for them.
+    """
+    size, point, netlist_text, out, *wanted = job
+    corner = bench_corner(size, point, netlist_text, out)
     try:
-        return size, point.name, shifter.measure(shifter.read_cell(corner.netlist), corner)
+        cell = shifter.read_cell(corner.netlist)
+        figures = shifter.measure(cell, corner)
+        if wanted and wanted[0]:
+            with_thresholds(figures, cell, corner)
+        return size, point.name, figures
     except shifter.BenchError as error:
         return size, point.name, f"miss: {str(error).split(': ', 1)[-1]}"
     except ngspice.SimulationError as error:
@@ -277,12 +308,13 @@ def sweep(cell, sizing, names, out):
     if wanted:
         points = [point for point in points if point.name in wanted]
         rows = [row for row in rows if set(row.points) <= {point.name for point in points}]
-    jobs = [(name, point, folded(cell, parse_overrides(text), sizing["wiring_ff"]), out)
+    thresholds = any(row.figure in shifter.THRESHOLDS for row in rows)
+    jobs = [(name, point, folded(cell, parse_overrides(text), sizing["wiring_ff"]), out, thresholds)
             for name, text in names for point in points]
     results = {(size, point): figures for size, point, figures in pool_map(measure, jobs)}
     for (size, point), figures in results.items():
         if isinstance(figures, dict):
-            print(f"{size:<10} {point:<28} " + " ".join(f"{key}={figures[key]:.4g}" for key in shifter.FIGURES))
+            print(f"{size:<10} {point:<28} " + " ".join(f"{key}={value:.4g}" for key, value in figures.items()))
         else:
             print(f"{size:<10} {point:<28} {figures}")
     print()
@@ -300,6 +332,54 @@ def sweep(cell, sizing, names, out):
         print(f"run failed: {message}")
     if failed:
         raise SizingError(f"{len(failed)} of {len(names)} sizes have a failed run")
+
+
+def tolerance_job(job):
+    size, point, netlist_text, out = job
+    corner = bench_corner(size, point, netlist_text, out)
+    try:
+        rise, fall = shifter.thresholds(shifter.read_cell(corner.netlist), corner)
+    except ngspice.SimulationError as error:
+        return size, point.name, f"error: {error}"
+    return size, point.name, (rise - fall) * 1e3
+
+
+def tolerance(cell, sizing, out):
+    """The hysteresis at each corner with each stated device's W at both ends of its tolerance.
+
+    A device keeps the finger count that the generator input states, so that only W moves.
+    """
+    table = sizing.get("tolerance")
+    if not isinstance(table, dict) or not table.get("devices") or not isinstance(table.get("share"), (int, float)):
+        raise SizingError("the sizing file states no [tolerance] with devices and share")
+    circuit = cdl.read(ROOT / "cells" / cell / f"{cell}.cdl")
+    widths = {device.name: device.w for device in circuit.devices}
+    fingers = placement(cell).get("fingers", {})
+    variants = {"nominal": {}}
+    for device in table["devices"]:
+        if device not in widths:
+            raise SizingError(f"{cell} has no device {device}")
+        if device not in fingers:
+            raise SizingError(f"the generator input states no finger count for {device}")
+        for sign, factor in (("low", 1 - table["share"]), ("high", 1 + table["share"])):
+            # Each finger keeps the 5 nm grid, so the total rounds to the grid times the finger count.
+            grid = 5 * fingers[device]
+            width = round(widths[device] * factor / grid) * grid
+            variants[f"{device}_{sign}"] = {device: (width, None, fingers[device])}
+    limits = read_limits(ROOT / sizing["limits"])
+    corners = list(corner_points(limits).values())
+    jobs = [(name, point, folded(cell, overrides, sizing["wiring_ff"]), out)
+            for name, overrides in variants.items() for point in corners]
+    found = {}
+    for size, point, value in pool_map(tolerance_job, jobs):
+        if isinstance(value, str):
+            raise SizingError(f"{size} at {point}: {value}")
+        found[size, point] = value
+        print(f"{size:<14} {point:<20} hysteresis {value:.2f} mV")
+    for point in corners:
+        values = [found[name, point.name] for name in variants]
+        print(f"{point.name}: window {min(values):.2f} to {max(values):.2f} mV")
+    return found
 
 
 def power_up_job(job):
@@ -341,7 +421,8 @@ def extracted_netlist(cell):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m benches.sizing")
     parser.add_argument("cell")
-    parser.add_argument("mode", nargs="?", default="chosen", choices=("chosen", "sweep", "power_up", "extracted"))
+    parser.add_argument("mode", nargs="?", default="chosen",
+                        choices=("chosen", "sweep", "power_up", "extracted", "tolerance"))
     parser.add_argument("--point", help="extracted mode: the point to compare at (default: the first)")
     parser.add_argument("--limits", help="extracted mode: take the point from this specification")
     parser.add_argument("--layout", action="store_true", help="power_up mode: on the extracted netlist")
@@ -351,6 +432,8 @@ def main(argv=None):
         sizing = read_sizing(args.cell)
         if args.mode in ("chosen", "sweep"):
             sweep(args.cell, sizing, sizes_of(sizing, args.mode == "sweep"), out)
+        elif args.mode == "tolerance":
+            tolerance(args.cell, sizing, out)
         elif args.mode == "power_up":
             text = extracted_netlist(args.cell) if args.layout else folded(args.cell, {}, sizing["wiring_ff"])
             for process, level in pool_map(power_up_job, [(p, text, out) for p in POWER_UP_PROCESSES]):

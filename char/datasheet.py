@@ -27,6 +27,13 @@ FIGURES = [
     ("power_up_mv", "X after power-up with VDDL at 0 V", "mV", 1),
 ]
 
+# Printed by a bench run with --thresholds, and shown where the cell's bench gives them.
+THRESHOLD_FIGURES = [
+    ("vth_rise_mv", "input threshold, A rising", "mV", 1),
+    ("vth_fall_mv", "input threshold, A falling", "mV", 1),
+    ("hysteresis_mv", "hysteresis", "mV", 1),
+]
+
 RUN = re.compile(r"^(?P<bench>\S+) (?P<corner>\S+)(?: vdd=(?P<vdd>[0-9.]+))?: (?P<rest>.*)$")
 VALUE = re.compile(r"^(?P<name>[a-z_0-9]+)=(?P<value>[-+0-9.eE]+)$")
 
@@ -86,6 +93,8 @@ def provenance():
 def value(figures, name, digits):
     if isinstance(figures, str):
         return "no figure"
+    if name not in figures:
+        return "not measured"
     return f"{figures[name]:.{digits}f}"
 
 
@@ -163,7 +172,9 @@ def page(cell, commands, runs, corners, references, beside, sizes, run_name, dat
     headings = [f"{name}, {corner}" + (f", VDD {vdd} V" if vdd else "") for name, corner, vdd in columns]
     lines.append("| figure | unit | " + " | ".join(headings) + " |")
     lines.append("|---|---|" + "---|" * len(columns))
-    for name, label, unit, digits in FIGURES:
+    shown = FIGURES + [figure for figure in THRESHOLD_FIGURES
+                       if any(isinstance(runs[key], dict) and figure[0] in runs[key] for key in columns)]
+    for name, label, unit, digits in shown:
         row = [value(runs[key], name, digits) for key in columns]
         lines.append(f"| {label} | {unit} | " + " | ".join(row) + " |")
 

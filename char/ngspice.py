@@ -18,12 +18,13 @@ KIT = "ihp-sg13g2"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
-# ngspice goes on after some of these and may still exit 0.
+# ngspice goes on after some of these and may still exit 0. The first that a run prints names
+# its cause, so the ones that stop a simulation come first.
 FAILURES = (
-    re.compile(r"^\s*Error\b", re.IGNORECASE),
-    re.compile(r"\berror:", re.IGNORECASE),
     re.compile(r"Timestep too small"),
     re.compile(r"simulation\(s\) aborted"),
+    re.compile(r"^\s*Error\b", re.IGNORECASE),
+    re.compile(r"\berror:", re.IGNORECASE),
     re.compile(r"\bfailed\b"),
     re.compile(r"no such vector", re.IGNORECASE),
     re.compile(r"could not find a valid modelname", re.IGNORECASE),
@@ -50,8 +51,8 @@ def kit_models():
 
 def parse(text, expect, source="ngspice output"):
     """Figures named in expect, from "name = value" lines; the last line of a name wins."""
-    for line in text.splitlines():
-        for pattern in FAILURES:
+    for pattern in FAILURES:
+        for line in text.splitlines():
             if pattern.search(line):
                 raise SimulationError(f"{source}: {line.strip()}")
     found = {}
@@ -90,7 +91,9 @@ def run(deck, folder, expect, name="run"):
     (folder / f"{name}.out").write_text(output)
     try:
         if result.returncode != 0:
-            raise SimulationError(f"{folder}/{name}.sp: ngspice exited with {result.returncode}")
+            cause = next((line.strip() for pattern in FAILURES for line in output.splitlines()
+                          if pattern.search(line)), "no error line")
+            raise SimulationError(f"{folder}/{name}.sp: ngspice exited with {result.returncode}: {cause}")
         return parse(output, expect, f"{folder}/{name}.sp")
     except SimulationError as error:
         # Keep the failed run, since the worker's next run of the same name overwrites it.

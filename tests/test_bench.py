@@ -200,3 +200,58 @@ def test_energy_of_a_cell_with_picosecond_edges(tmp_path):
     static_w = 0.4 ** 2 / 2e9 + 1.2 ** 2 / 1e9
     expected_fj = (110e-15 * 1.2 ** 2 + static_w * 100e-9) * 1e15
     assert figures["e_cycle"] * 1e15 == pytest.approx(expected_fj, rel=0.01)
+
+
+# Input thresholds
+
+@pytest.mark.parametrize("vt, vh", [(0.2, 0.03), (0.25, 0.0)])
+def test_thresholds_are_the_models_switching_levels(tmp_path, vt, vh):
+    netlist = from_template(tmp_path, "schmitt.template", VT=vt, VH=vh)
+    rise, fall = shifter.thresholds(shifter.read_cell(netlist), corner(tmp_path, netlist))
+    assert rise == pytest.approx(vt + vh, abs=0.5e-3)
+    assert fall == pytest.approx(vt - vh, abs=0.5e-3)
+
+
+def test_the_bench_prints_thresholds_only_when_asked(tmp_path, monkeypatch, capsys):
+    netlist = from_template(tmp_path, "schmitt.template", VT=0.2, VH=0.03)
+    for key, value in (("SIGNOFF_VDD", "1.2"), ("SIGNOFF_VDDL", "0.4"), ("SIGNOFF_FREQ_HZ", "1e7"),
+                       ("SIGNOFF_HEADER", str(CASES / "header.spice")), ("SIGNOFF_NETLIST", str(netlist)),
+                       ("SIGNOFF_DIR", str(tmp_path / "run"))):
+        monkeypatch.setenv(key, value)
+    assert shifter.main(["--thresholds"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["vth_rise_mv"]) == pytest.approx(230, abs=0.5)
+    assert float(printed["vth_fall_mv"]) == pytest.approx(170, abs=0.5)
+    assert float(printed["hysteresis_mv"]) == pytest.approx(60, abs=1)
+    assert shifter.main([]) == 0
+    assert "hysteresis_mv" not in capsys.readouterr().out
+
+
+def test_a_triangle_run_that_ngspice_stops_runs_again_with_finer_steps(tmp_path, monkeypatch):
+    netlist = from_template(tmp_path, "schmitt.template", VT=0.2, VH=0.03)
+    cell, bench = shifter.read_cell(netlist), corner(tmp_path, netlist)
+    steps = []
+
+    def run(text, folder, name, expect):
+        steps.append(text)
+        if len(steps) < 3:
+            raise ngspice.SimulationError("thresholds.sp: ngspice exited with 1: doAnalyses: TRAN:  Timestep too small")
+        return {"vth_rise": 0.23, "vth_fall": 0.17}
+    monkeypatch.setattr(shifter.ngspice, "run", run)
+    assert shifter.thresholds(cell, bench) == (0.23, 0.17)
+    assert len(steps) == len(shifter.TRIANGLE_STEPS)
+
+
+@pytest.mark.parametrize("message", ["doAnalyses: TRAN:  Timestep too small", "Error: no such vector"])
+def test_a_triangle_run_that_fails_every_try_or_for_another_cause_fails(tmp_path, monkeypatch, message):
+    netlist = from_template(tmp_path, "schmitt.template", VT=0.2, VH=0.03)
+    cell, bench = shifter.read_cell(netlist), corner(tmp_path, netlist)
+    calls = []
+
+    def run(text, folder, name, expect):
+        calls.append(text)
+        raise ngspice.SimulationError(f"thresholds.sp: {message}")
+    monkeypatch.setattr(shifter.ngspice, "run", run)
+    with pytest.raises(ngspice.SimulationError, match=message.split(":")[0]):
+        shifter.thresholds(cell, bench)
+    assert len(calls) == (len(shifter.TRIANGLE_STEPS) if "Timestep" in message else 1)

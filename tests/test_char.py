@@ -253,3 +253,16 @@ def test_a_corner_that_names_no_vdd_fails():
     from char import datasheet
     with pytest.raises(datasheet.DatasheetError, match="does not name its VDD"):
         datasheet.corner_vdd("nokit_corner")
+
+
+def test_a_figure_that_a_bench_does_not_print_reads_not_measured():
+    from char import datasheet
+    assert datasheet.value({"tpd_ns": 1.5}, "hysteresis_mv", 1) == "not measured"
+    assert datasheet.value({"hysteresis_mv": 41.26}, "hysteresis_mv", 1) == "41.3"
+
+
+def test_a_stopped_simulation_is_named_before_the_measures_that_it_left_failing():
+    text = ("meas tran x when v(x)=0.6 rise=1 failed!\n"
+            "doAnalyses: TRAN:  Timestep too small; time = 0.28, timestep = 3.2e-16\n")
+    with pytest.raises(ngspice.SimulationError, match="Timestep too small"):
+        ngspice.parse(text, ["x"])

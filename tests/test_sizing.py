@@ -149,3 +149,31 @@ def test_wiring_adds_every_capacitor_on_a_signal_net():
 def test_a_garbled_capacitor_fails(line):
     with pytest.raises(sizing.SizingError, match="capacitor line"):
         sizing.wiring_of(line)
+
+
+# Rows to fold into, from the generator input or, before the cell is drawn, from the sizing file
+
+def placement_root(tmp_path, generator_input=None, sizing_file=""):
+    folder = tmp_path / "cells" / "test_cell"
+    (folder / "sizing").mkdir(parents=True)
+    if generator_input is not None:
+        (folder / "test_cell.toml").write_text(generator_input)
+    (folder / "sizing" / "sizing.toml").write_text(sizing_file)
+    return tmp_path
+
+
+def test_the_generator_inputs_rows_come_first(tmp_path):
+    root = placement_root(tmp_path, '[rows]\nlower = ["MN"]\n', '[placement.rows]\nlower = ["MX"]\n')
+    assert sizing.placement("test_cell", root)["rows"] == {"lower": ["MN"]}
+
+
+def test_a_cell_not_yet_drawn_takes_the_sizing_files_rows(tmp_path):
+    root = placement_root(tmp_path, None, '[placement]\nrows = {lower = ["MX"]}\nfingers = {MX = 2}\n')
+    config = sizing.placement("test_cell", root)
+    assert config["rows"] == {"lower": ["MX"]} and config["fingers"] == {"MX": 2}
+
+
+def test_no_rows_anywhere_fails(tmp_path):
+    root = placement_root(tmp_path, None, 'limits = "x"\n')
+    with pytest.raises(sizing.SizingError, match="no rows"):
+        sizing.placement("test_cell", root)
