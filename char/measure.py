@@ -129,8 +129,8 @@ STEP_MARGIN = 1.25
 # Fine runs after the first, before a point whose edges are still short of points fails
 FINE_RUNS = 2
 
-# ngspice leaves a PWL as it was when an alter line grows past about 5000 characters, so a run
-# asks for no more ticks than fit well within that.
+# ngspice leaves a PWL as it was, without a word, when an alter line gives it about a thousand
+# numbers or more (500 ticks did, 450 did not), so a run asks for no more ticks than this.
 MOST_TICKS = 300
 
 
