@@ -234,15 +234,18 @@ def resolved(describe, run, edges_of, fine_for, start=()):
         f"after {FINE_RUNS} fine runs, fewer than {EDGE_STEPS}")
 
 
-def row_deck(cell, corner):
-    """The netlist of a row's session: its input, load and tick source are set by alter before each run."""
-    return "\n".join([f"* {cell.name}, a row of points", corner.header(), options(), f".include {cell.netlist}",
-                      *supplies(cell, corner.vdd, corner.vddl),
-                      "VA a 0 pwl(0 0 1 0)",
-                      "CL x 0 1f",
+def session_deck(title, corner, cell, lines):
+    """The netlist of a session, with the tick source that each run sets by alter."""
+    return "\n".join([f"* {title}", corner.header(), options(), f".include {cell.netlist}",
+                      *supplies(cell, corner.vdd, corner.vddl), *lines,
                       "VTICK tick 0 pwl(0 0 1 0)",
                       "RTICK tick 0 1k",
                       cell.instance(), ".end", ""])
+
+
+def row_deck(cell, corner):
+    """The netlist of a row's session: its input and load are set by alter before each run."""
+    return session_deck(f"{cell.name}, a row of points", corner, cell, ["VA a 0 pwl(0 0 1 0)", "CL x 0 1f"])
 
 
 FIGURES = ("delay", "transition", "start", "points", "input_start", "input_points", "x_end", "energy", "charge")
@@ -429,26 +432,20 @@ def driver_slew(cell, corner, folder, kit_netlist, slew_ns):
     swing = cell.swing(corner)
     slew = slew_ns * 1e-9
     ramp, window, up, stop = schedule(slew, corner)
-    deck = "\n".join([f"* {cell.name} VDDL driver", corner.header(), options(), f".include {cell.netlist}",
-                      f".include {kit_netlist}", *supplies(cell, corner.vdd, corner.vddl),
-                      "VIN in 0 pwl(0 0 1 0)",
-                      "XI1 mid in vddl 0 sg13g2_inv_1",
-                      "XI2 a mid vddl 0 sg13g2_inv_1",
-                      "VTICK tick 0 pwl(0 0 1 0)",
-                      "RTICK tick 0 1k",
-                      cell.instance(), ".end", ""])
+    deck = session_deck(f"{cell.name} VDDL driver", corner, cell,
+                        [f".include {kit_netlist}", "VIN in 0 pwl(0 0 1 0)",
+                         "XI1 mid in vddl 0 sg13g2_inv_1", "XI2 a mid vddl 0 sg13g2_inv_1"])
     names = ("transition", "start", "points")
     slews = {}
     with ngspice.Session(deck, folder, name="driver") as session:
         # A rises as the first inverter's input does, since the two inverters keep the sense.
         for rising in (True, False):
-            low, high = (0.0, swing) if rising else (swing, 0.0)
             edge = "rise" if rising else "fall"
             first, last = (SLEW_LOW, SLEW_HIGH) if rising else (SLEW_HIGH, SLEW_LOW)
             describe = f"{cell.name} VDDL driver at {corner.name}, {edge}"
 
             def run(regions):
-                commands = [f"alter @VIN[pwl] = {pwl([(0, low), (up, low), (up + ramp, high), (stop + window, high)])}",
+                commands = [f"alter @VIN[pwl] = {pwl(input_corners(rising, swing, ramp, window, up, stop))}",
                             f"alter @VTICK[pwl] = {tick_pwl(regions, (up, up + ramp), describe)}",
                             f"tran {min(ramp, window) / EDGE_STEPS!r} {stop!r} 0 {window / WINDOW_STEPS!r}",
                             f"meas tran a_first when v(a)={first * swing!r} {edge}=1",
