@@ -226,6 +226,12 @@ def thresholds(cell, corner, periods=TRIANGLE_PERIODS):
                 raise
 
 
+def threshold_figures(cell, corner):
+    """The thresholds and their difference, in mV, under the names that the bench prints."""
+    rise, fall = thresholds(cell, corner)
+    return {"vth_rise_mv": rise * 1e3, "vth_fall_mv": fall * 1e3, "hysteresis_mv": (rise - fall) * 1e3}
+
+
 def input_level(cell, corner):
     return corner.vddl if cell.shifts else corner.vdd
 
@@ -301,8 +307,7 @@ def main(argv=None):
         figures = measure(cell, corner)
         names = FIGURES
         if options.thresholds:
-            rise, fall = thresholds(cell, corner)
-            figures.update(vth_rise_mv=rise * 1e3, vth_fall_mv=fall * 1e3, hysteresis_mv=(rise - fall) * 1e3)
+            figures.update(threshold_figures(cell, corner))
             names += THRESHOLDS
     except (BenchError, ngspice.SimulationError) as error:
         print(f"shifter bench: {error}", file=sys.stderr)

@@ -208,12 +208,6 @@ def bench_corner(size, point, netlist_text, out):
                           netlist=str(folder / "dut.spice"), folder=folder)
 
 
-def with_thresholds(figures, cell, corner):
-    rise, fall = shifter.thresholds(cell, corner)
-    figures.update(vth_rise_mv=rise * 1e3, vth_fall_mv=fall * 1e3, hysteresis_mv=(rise - fall) * 1e3)
-    return figures
-
-
 def measure(job):
     """One size at one point: its figures, or the bench's reason where it does not convert.
 
@@ -225,7 +219,7 @@ def measure(job):
         cell = shifter.read_cell(corner.netlist)
         figures = shifter.measure(cell, corner)
         if wanted and wanted[0]:
-            with_thresholds(figures, cell, corner)
+            figures.update(shifter.threshold_figures(cell, corner))
         return size, point.name, figures
     except shifter.BenchError as error:
         return size, point.name, f"miss: {str(error).split(': ', 1)[-1]}"
