@@ -1,10 +1,11 @@
 """Decks and measurements of the characterisation points.
 
-A point is two runs from the operating point, one for each edge of the input,
-a straight ramp whose 20 to 80 % time is the table's slew, into a load on the
-output. They give both delays and slews by the kit's thresholds, the energy
-of each output edge, and the charge into the input during its ramp. The
-points of one slew share an ngspice session.
+A point has two halves from the operating point, one for each edge of the
+input, a straight ramp whose 20 to 80 % time is the table's slew, into a load
+on the output. A half is a coarse run that finds the edges and a fine run
+with ticks on them. The fine runs give both delays and slews by the kit's
+thresholds, the energy of each output edge, and the charge into the input
+during its ramp. The points of one slew share an ngspice session.
 """
 
 import math
@@ -107,10 +108,10 @@ def schedule(slew, corner):
     return ramp, window, up, up + ramp + window
 
 
-# Integration: gear with a truncation error tolerance far under ngspice's default of 7, so that
-# ngspice itself steps finely wherever a node moves. On chb_lsup_wcm_1's output edges at the
-# typical corner this put 61 to 74 time points in one run, where the default put 2 to 6.
-TRTOL = 0.001
+# Integration: gear. A coarse run with a loose truncation error tolerance finds the edges, and
+# the fine run puts ticks on each of them and holds the rest of the run to TRTOL.
+TRTOL = 0.01
+COARSE_TRTOL = 1.0
 
 
 def options(trtol=TRTOL):
@@ -120,11 +121,14 @@ def options(trtol=TRTOL):
 # Time points over the 20 to 80 % part of every edge that a run measures, and the largest step
 # as a share of the settling window.
 EDGE_STEPS = 50
-WINDOW_STEPS = 250
+WINDOW_STEPS = 50
 
-# A fine region's ticks are this much closer than EDGE_STEPS over its edge, so that an edge found
-# a little faster in the fine run than in the run before it still gets EDGE_STEPS points.
-STEP_MARGIN = 1.25
+# Ticks over the 20 to 80 % part of an edge in a fine run. ngspice restarts its step at every
+# breakpoint and takes about four time points a tick, so the first fine run asks for SPARSE_TICKS
+# and gets EDGE_STEPS points on most edges. A rerun for an edge still short asks for DENSE_TICKS,
+# a margin over EDGE_STEPS for an edge found a little faster than the run before it saw it.
+SPARSE_TICKS = 15
+DENSE_TICKS = 1.25 * EDGE_STEPS
 
 # Fine runs after the first, before a point whose edges are still short of points fails
 FINE_RUNS = 2
@@ -195,15 +199,15 @@ def tick_pwl(regions, corners, describe):
     return pwl([(0, 0)] + [(time, 0) for time in times] if times else [(0, 0), (1, 0)])
 
 
-def edge_region(edge):
-    """A fine region over an edge and half its span on each side."""
+def edge_region(edge, ticks=DENSE_TICKS):
+    """A fine region over an edge and half its span on each side, with ticks over its span."""
     span = max(edge.span, 0.0)
-    return Region(max(0.0, edge.first - span / 2), edge.last + span / 2, span / (EDGE_STEPS * STEP_MARGIN))
+    return Region(max(0.0, edge.first - span / 2), edge.last + span / 2, span / ticks)
 
 
-def input_region(slew, ramp, up):
-    """A fine region over the input's ramp, EDGE_STEPS to its 20 to 80 % time."""
-    return Region(up, up + ramp, slew / (EDGE_STEPS * STEP_MARGIN))
+def input_region(slew, ramp, up, ticks=DENSE_TICKS):
+    """A fine region over the input's ramp, with ticks over its 20 to 80 % time."""
+    return Region(up, up + ramp, slew / ticks)
 
 
 def short(edges):
@@ -211,23 +215,26 @@ def short(edges):
     return [edge for edge in edges if edge.points < EDGE_STEPS]
 
 
-def resolved(describe, run, edges_of, fine_for, start=()):
-    """Run, then run again with fine regions over each edge short of points, and fail if still short.
+def resolved(describe, run, edges_of, fine_for, start=None):
+    """A coarse run to find the edges, then fine runs with a fine region over each edge, and fail if still short.
 
-    run(regions) gives a run's figures, edges_of(figures) the edges that it measured, and
-    fine_for(edge) the fine region of an edge. The first run takes the regions of start. The
-    figures come back with the regions of the run that gave them.
+    run(regions, trtol) gives a run's figures, edges_of(figures) the edges that it measured, and
+    fine_for(edge, ticks) the fine region of an edge. Regions in start, when given, stand in for
+    the ones that the coarse run would give. The figures come back with the regions of the run
+    that gave them.
     """
+    if start is None:
+        start = [fine_for(edge, SPARSE_TICKS) for edge in edges_of(run([], COARSE_TRTOL))]
     regions = list(start)
     for attempt in range(FINE_RUNS + 1):
-        figures = run(regions)
+        figures = run(regions, TRTOL)
         missed = short(edges_of(figures))
         if not missed:
             return figures, regions
         if attempt < FINE_RUNS:
             kept = [region for region in regions
                     if not any(region.start <= edge.last and edge.first <= region.stop for edge in missed)]
-            regions = kept + [fine_for(edge) for edge in missed]
+            regions = kept + [fine_for(edge, DENSE_TICKS) for edge in missed]
     worst = min(missed, key=lambda edge: edge.points)
     raise ngspice.SimulationError(
         f"{describe}: the {worst.name} edge of {worst.span * 1e12:.3g} ps has {worst.points:.0f} time points "
@@ -251,7 +258,7 @@ def row_deck(cell, corner):
 FIGURES = ("delay", "transition", "start", "points", "input_start", "input_points", "x_end", "energy", "charge")
 
 
-def half_commands(cell, corner, slew, load, rising, regions):
+def half_commands(cell, corner, slew, load, rising, regions, trtol=TRTOL):
     """One half of a point: A ramps up (rising) or down from the operating point with A held.
 
     The output follows A in a non-inverting cell and moves against it in an inverting one.
@@ -261,7 +268,8 @@ def half_commands(cell, corner, slew, load, rising, regions):
     ramp, window, up, stop = schedule(slew, corner)
     corners = (up, up + ramp)
     describe = f"{cell.name} at {corner.name}, slew {slew * 1e9:.4g} ns and load {load * 1e12:.4g} pF"
-    commands = [f"alter CL = {load!r}",
+    commands = [f"option trtol={trtol!r}",
+                f"alter CL = {load!r}",
                 f"alter @VA[pwl] = {pwl(input_corners(rising, swing, ramp, window, up, stop))}",
                 f"alter @VTICK[pwl] = {tick_pwl(regions, corners, describe)}",
                 f"tran {min(ramp, window) / EDGE_STEPS!r} {stop + window / 100!r} 0 {window / WINDOW_STEPS!r}",
@@ -304,13 +312,13 @@ def measures(cell, corner, slew, rising):
     return commands + [f'echo "{name} = $&{name}"' for name in FIGURES]
 
 
-def half(session, cell, corner, slew, load, rising, start=()):
+def half(session, cell, corner, slew, load, rising, start=None):
     """The figures of one half of a point, resolved to EDGE_STEPS points on every edge, and its regions."""
     ramp, _window, up, stop = schedule(slew, corner)
     output_rises = rising != cell.inverting
 
-    def run(regions):
-        return session.run(half_commands(cell, corner, slew, load, rising, regions)[0], FIGURES)
+    def run(regions, trtol):
+        return session.run(half_commands(cell, corner, slew, load, rising, regions, trtol)[0], FIGURES)
 
     def edges(figures):
         return [Edge(f"{'rising' if output_rises else 'falling'} output", up + figures["start"],
@@ -318,8 +326,8 @@ def half(session, cell, corner, slew, load, rising, start=()):
                 Edge(f"{'rising' if rising else 'falling'} input", up + figures["input_start"],
                      up + figures["input_start"] + slew, figures["input_points"])]
 
-    def fine(edge):
-        return input_region(slew, ramp, up) if edge.name.endswith("input") else edge_region(edge)
+    def fine(edge, ticks):
+        return input_region(slew, ramp, up, ticks) if edge.name.endswith("input") else edge_region(edge, ticks)
 
     describe = half_commands(cell, corner, slew, load, rising, [])[1]
     figures, regions = resolved(describe, run, edges, fine, start)
@@ -327,24 +335,52 @@ def half(session, cell, corner, slew, load, rising, start=()):
     return figures, regions
 
 
+# A row's output edge is drawn from the two loads before, as long as the next load lies no
+# further past the last than this many times the step between those two.
+PREDICT_REACH = 2.0
+
+
+def predicted(seen, load):
+    """The output edge at load on a straight line through the last two of seen, (load, Edge) in load order.
+
+    None when seen holds fewer than two edges or load lies too far past them to draw the line.
+    """
+    if len(seen) < 2:
+        return None
+    (load_0, edge_0), (load_1, edge_1) = seen[-2:]
+    if not load_0 < load_1 < load or load - load_1 > PREDICT_REACH * (load_1 - load_0):
+        return None
+    share = (load - load_1) / (load_1 - load_0)
+    first = edge_1.first + share * (edge_1.first - edge_0.first)
+    last = edge_1.last + share * (edge_1.last - edge_0.last)
+    if last <= first:
+        return None
+    return Edge(edge_1.name, first, last, 0)
+
+
 def row(cell, corner, slew_ns, loads_pf, folder, leakage_w):
-    """Figures of the points of one input slew, in the Liberty's units (ns, pF, pJ), keyed by load."""
+    """Figures of the points of one input slew, in the Liberty's units (ns, pF, pJ), keyed by load.
+
+    A load whose output edges can be drawn from the loads before it takes its fine regions from
+    them and skips the coarse run.
+    """
     slew = slew_ns * 1e-9
     swing = cell.swing(corner)
     vdd = corner.vdd
-    points = {}
-    # An input ramp that needed a fine region at one load needs it at the next, so it starts with one.
     ramp, _window, up, _stop = schedule(slew, corner)
-    ramp_region = input_region(slew, ramp, up)
-    start = {True: [], False: []}
+    points = {}
+    seen = {True: [], False: []}
     with ngspice.Session(row_deck(cell, corner), folder, name="row") as session:
         for load_pf in loads_pf:
             load = load_pf * 1e-12
             halves = {}
             for rising in (True, False):
-                halves[rising], regions = half(session, cell, corner, slew, load, rising, start[rising])
-                if ramp_region in regions:
-                    start[rising] = [ramp_region]
+                drawn = predicted(seen[rising], load)
+                start = None if drawn is None else [input_region(slew, ramp, up, SPARSE_TICKS),
+                                                    edge_region(drawn, SPARSE_TICKS)]
+                halves[rising], _regions = half(session, cell, corner, slew, load, rising, start)
+                first = up + halves[rising]["start"]
+                seen[rising].append((load, Edge("output", first, first + halves[rising]["transition"], 0)))
             output_rise = halves[not cell.inverting]
             output_fall = halves[cell.inverting]
             if output_rise["x_end"] < SLEW_HIGH * vdd or output_fall["x_end"] > SLEW_LOW * vdd:
@@ -444,8 +480,9 @@ def driver_slew(cell, corner, folder, kit_netlist, slew_ns):
             first, last = (SLEW_LOW, SLEW_HIGH) if rising else (SLEW_HIGH, SLEW_LOW)
             describe = f"{cell.name} VDDL driver at {corner.name}, {edge}"
 
-            def run(regions):
-                commands = [f"alter @VIN[pwl] = {pwl(input_corners(rising, swing, ramp, window, up, stop))}",
+            def run(regions, trtol):
+                commands = [f"option trtol={trtol!r}",
+                            f"alter @VIN[pwl] = {pwl(input_corners(rising, swing, ramp, window, up, stop))}",
                             f"alter @VTICK[pwl] = {tick_pwl(regions, (up, up + ramp), describe)}",
                             f"tran {min(ramp, window) / EDGE_STEPS!r} {stop!r} 0 {window / WINDOW_STEPS!r}",
                             f"meas tran a_first when v(a)={first * swing!r} {edge}=1",

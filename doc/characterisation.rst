@@ -52,8 +52,7 @@ along each axis, at the least, middle and greatest value of the other axis.
 Where a delay or slew table misses its midpoint by more than 5 % and by more
 than 2 ps, the midpoint joins the index and its row or column is simulated
 in full. The points of one input slew run in turn in one ngspice session,
-kept open in pipe mode, so that the kit's models load once for them, and a
-ramp that needed fine ticks at one load starts with them at the next. The
+kept open in pipe mode, so that the kit's models load once for them. The
 sessions go to a pool of as many workers as the cores that the process may
 use, each single-threaded in its own folder, with the seed fixed at 1, and
 the corners go through their steps side by side, so that no worker waits
@@ -68,22 +67,34 @@ Time step
 
 Every edge that a run measures, the input's ramp and the output's edge,
 must hold at least fifty of ngspice's time points between its 20 % and 80 %
-crossings, and the run counts them. We run with gear integration and a
-truncation error tolerance (``trtol``) of 0.001 against ngspice's default
-of 7, so that ngspice takes short steps wherever a node moves and long ones
-elsewhere, up to a 250th of the run. With the default a 0.2 ns largest step
-left 2 to 6 points on chb_lsup_wcm_1's output edges at the typical corner,
-with a 0.0186 ns input slew into 1 fF, and put its falling output
-transition 9.5 % over a run with a 1 ps step. The tight
-tolerance left 61 to 74 points and agreed within 0.05 %. Where an edge still
-has fewer than fifty points, the run is made again with a fine region over
-that edge and half its span on each side, or over the input's ramp, with a
-tick every 62.5th of the 20 to 80 % time. The ticks are the corners of a PWL
-source held at 0 V on a node of its own, because ngspice takes a time point
-at every corner of a PWL source and has no step of its own for part of a
-run. An edge still short of fifty points after two fine runs fails the
-point, which names it. ngspice prints six digits, so each time leaves the
-deck as a difference of two nearby times.
+crossings, and the run counts them. The step is fine on those edges and
+coarse elsewhere. ngspice has no step of its own for part of a run, but it
+takes a time point at every corner of a PWL source, so a fine region is a
+row of ticks, the corners of a PWL source held at 0 V on a node of its own.
+ngspice also restarts its step at each such breakpoint and takes about four
+points a tick.
+
+Each half of a point runs in two passes. A coarse run, with gear
+integration and a truncation error tolerance (``trtol``) of 1, finds the
+output's 20 % and 80 % crossings. The fine run puts fifteen ticks on the
+20 to 80 % part of each edge, over the input's ramp and over the output's
+edge with half its span on each side, and runs with a ``trtol`` of 0.01
+and a largest step of a fiftieth of the run. On one edge at each corner
+that we tried, that gave 70 to 79 points. Where an edge still has fewer
+than fifty, the run is made again with 62.5 ticks on that edge, and an edge still short after two such runs
+fails the point, which names it. Along a row, the points of one slew, the
+output's edges at two loads give the next load's edge on a straight line,
+and that load skips its coarse run, as long as it lies no further past the
+last load than twice the step between the two. A line that misses the edge
+leaves it short of points, which costs one more fine run and no accuracy.
+ngspice prints six digits, so each time leaves the deck as a difference of
+two nearby times.
+
+Outside the edges the tolerance of 0.01 keeps the integration accurate.
+Without ticks, ngspice's default of 7 with a 0.2 ns largest step left 2 to
+6 points on chb_lsup_wcm_1's output edges at the typical corner, with a
+0.0186 ns input slew into 1 fF, and put its falling output transition
+9.5 % over a run with a 1 ps step.
 
 The method is sound where a run with every step ten times finer gives the
 same figures. ``tests/test_char_accuracy.py`` runs each shifter at each of
@@ -92,15 +103,21 @@ into 1 fF, where the output's edges are fastest, once as ``char`` runs it
 and once with the largest step, the truncation error tolerance and every
 tick spacing ten times smaller. It asks for delays and transitions within
 1 % and each run's energy within 2 %. On the 20 cases of the two shifters,
-run on the working tree of the characterisation cost change, the largest
-differences were 0.016 % in delay, 0.030 % in transition and 0.021 % in
-energy. A case that missed would stay in as an expected failure on the
-pending list, and none does.
+run on the working tree of the two-pass change, the largest differences were
+0.025 % in delay, 0.076 % in transition and 0.078 % in energy. A case that
+missed would stay in as an expected failure on the pending list, and none
+does. Against the libraries of the method before, with a ``trtol`` of 0.001
+everywhere and a second run only for an edge short of points, no table value
+of either shifter moved by more than 0.15 %.
 
-Before this method a point had one run with its largest step at a
-thousandth of the window but never over 1 ns, which left 0.2 ns at the
-typical corner. On the kit's inverter at 0.33 ns input slew and 1 fF that
-step gave output transitions 2.4 to 3.8 times the kit's.
+Two runs of ``taskset -c 2,3 python3 -m char signoff/chb.toml`` with the
+method before took 182 and 206 s, and one with the two passes took 110 s, because a fine run with a
+tolerance of 0.001 everywhere held about twice the points, and more than half
+of the cold corner's halves needed a second run all the same. The first method of
+all had one run per point with its largest step at a thousandth of the
+window but never over 1 ns, which left 0.2 ns at the typical corner. On the
+kit's inverter at 0.33 ns input slew and 1 fF that step gave output
+transitions 2.4 to 3.8 times the kit's.
 
 The kit's inverter
 ------------------

@@ -112,6 +112,9 @@ def test_a_fine_region_covers_the_edge_and_steps_finer_than_it_asks():
     region = measure.edge_region(found)
     assert region.start <= found.first - found.span / 2 and region.stop >= found.last + found.span / 2
     assert region.step < found.span / measure.EDGE_STEPS
+    sparse = measure.edge_region(found, measure.SPARSE_TICKS)
+    assert (sparse.start, sparse.stop) == (region.start, region.stop)
+    assert sparse.step == pytest.approx(found.span / measure.SPARSE_TICKS)
 
 
 def test_more_ticks_than_an_alter_line_holds_fail():
@@ -125,24 +128,71 @@ def test_more_ticks_than_an_alter_line_holds_fail():
 def test_a_point_still_short_of_points_after_its_fine_runs_fails_with_its_name():
     runs = []
 
-    def run(regions):
-        runs.append(regions)
+    def run(regions, trtol):
+        runs.append((regions, trtol))
         return {"points": 49}
     with pytest.raises(ngspice.SimulationError, match=r"chb_x at typ, slew 1 ns: the rising output edge .* 49 time points"):
         measure.resolved("chb_x at typ, slew 1 ns", run, lambda figures: [edge(figures["points"])],
                          measure.edge_region)
-    assert len(runs) == measure.FINE_RUNS + 1 and runs[0] == [] and len(runs[1]) == 1
+    # The coarse run, the sparse fine run, and FINE_RUNS dense ones
+    assert len(runs) == measure.FINE_RUNS + 2
+    assert runs[0] == ([], measure.COARSE_TRTOL)
+    assert all(trtol == measure.TRTOL and len(regions) == 1 for regions, trtol in runs[1:])
+    assert runs[1][0][0].step == pytest.approx(50e-12 / measure.SPARSE_TICKS)
+    assert runs[2][0][0].step == pytest.approx(50e-12 / measure.DENSE_TICKS)
 
 
 def test_a_point_that_a_fine_run_resolves_passes():
-    counts = iter([12, 60])
+    counts = iter([3, 12, 60])
 
-    def run(regions):
+    def run(regions, trtol):
         return {"points": next(counts), "regions": regions}
     figures, regions = measure.resolved("chb_x", run, lambda figures: [edge(figures["points"], span=1e-9)],
                                         measure.edge_region)
     assert figures["points"] == 60 and regions == figures["regions"]
     assert regions[0].step < 1e-9 / measure.EDGE_STEPS
+
+
+def test_regions_given_at_the_start_take_the_place_of_the_coarse_run():
+    runs = []
+
+    def run(regions, trtol):
+        runs.append(trtol)
+        return {"points": 50}
+    given = [measure.Region(0.0, 1e-9, 1e-11)]
+    figures, regions = measure.resolved("chb_x", run, lambda figures: [edge(figures["points"])],
+                                        measure.edge_region, given)
+    assert runs == [measure.TRTOL] and regions == given
+
+
+# The output edge drawn from the loads before
+
+def seen(*edges):
+    return [(load, measure.Edge("output", first, last, 0)) for load, first, last in edges]
+
+
+def test_an_edge_is_drawn_on_the_line_through_the_two_loads_before():
+    drawn = measure.predicted(seen((1.0, 9e-9, 10e-9), (2.0, 10e-9, 12e-9)), 3.0)
+    assert (drawn.first, drawn.last) == pytest.approx((11e-9, 14e-9))
+    # The line goes through the last two, whatever came before them.
+    drawn = measure.predicted(seen((0.5, 0.0, 1e-9), (1.0, 9e-9, 10e-9), (2.0, 10e-9, 12e-9)), 3.0)
+    assert (drawn.first, drawn.last) == pytest.approx((11e-9, 14e-9))
+
+
+def test_no_edge_is_drawn_from_one_load_or_past_the_reach():
+    assert measure.predicted(seen((1.0, 9e-9, 10e-9)), 2.0) is None
+    step = 1.0
+    reach = measure.PREDICT_REACH * step
+    two = seen((1.0, 9e-9, 10e-9), (2.0, 10e-9, 12e-9))
+    assert measure.predicted(two, 2.0 + reach) is not None
+    assert measure.predicted(two, 2.0 + reach * 1.001) is None
+
+
+def test_no_edge_is_drawn_from_loads_out_of_order_or_an_edge_that_turns_over():
+    assert measure.predicted(seen((2.0, 10e-9, 12e-9), (1.0, 9e-9, 10e-9)), 3.0) is None
+    assert measure.predicted(seen((1.0, 9e-9, 10e-9), (2.0, 10e-9, 12e-9)), 1.5) is None
+    # The 80 % crossing closes on the 20 % one, and the line crosses them before the load.
+    assert measure.predicted(seen((1.0, 0.0, 4e-9), (2.0, 2e-9, 4e-9)), 4.0) is None
 
 
 # Workers and a run without an edge
