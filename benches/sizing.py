@@ -140,9 +140,9 @@ def parse_overrides(text):
     return overrides
 
 
-def placement(cell, root=ROOT):
+def placement(cell, root=None):
     """The rows and finger counts of the cell's generator input, or of its sizing file before it is drawn."""
-    folder = root / "cells" / cell
+    folder = (root or ROOT) / "cells" / cell
     path = folder / f"{cell}.toml"
     if not path.is_file():
         path = folder / "sizing" / "sizing.toml"
@@ -155,9 +155,9 @@ def placement(cell, root=ROOT):
     return config
 
 
-def folded(cell, overrides, wiring_ff, root=ROOT):
+def folded(cell, overrides, wiring_ff, root=None):
     """The cell's subcircuit with each device split into the fingers that the generator draws."""
-    folder = root / "cells" / cell
+    folder = (root or ROOT) / "cells" / cell
     circuit = cdl.read(folder / f"{cell}.cdl")
     config = placement(cell, root)
     template = Template()
@@ -282,8 +282,8 @@ def sizes_of(sizing, sweep):
     return sizes
 
 
-def read_sizing(cell, root=ROOT):
-    path = root / "cells" / cell / "sizing" / "sizing.toml"
+def read_sizing(cell, root=None):
+    path = (root or ROOT) / "cells" / cell / "sizing" / "sizing.toml"
     sizing = read_limits(path)
     for key in ("limits", "wiring_ff"):
         if key not in sizing:

@@ -92,6 +92,18 @@ def test_main_writes_the_comparison(capsys, tmp_path, order):
     ]
 
 
+def test_the_differences_list_each_point_with_its_reason():
+    differences = [((0.48, 1.68), "the router keeps no access point there"),
+                   ((9.6, 1.435), "off the y = 0.42k tracks, which pinaccess does not search")]
+    results = [("chb_x", ["R0"], [("A", 2, 2, 1, differences), ("B", 1, 1, 1, [])])]
+    lines = compare.markdown(results, "dump.json").splitlines()
+    assert "| chb_x (R0) | A | 2 | 2 | 1 | 2 |" in lines
+    assert lines[lines.index("## Differences") + 2:] == [
+        "- chb_x A at (0.48, 1.68) um: the router keeps no access point there.",
+        "- chb_x A at (9.6, 1.435) um: off the y = 0.42k tracks, which pinaccess does not search.",
+    ]
+
+
 def test_main_says_when_the_two_agree(tmp_path):
     points = [[0.96, 1.68, "Metal1"], [1.44, 1.68, "Metal1"]]
     router, options = block_inputs(tmp_path, {"pinaccess_bar_short": {"pins": {"A": points}, "orientations": ["R0"]}})

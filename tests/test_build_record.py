@@ -57,3 +57,19 @@ def test_a_garbled_record_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(build.RecordError):
         build.read_record(path, CONFIG)
+
+
+def test_a_generator_input_without_a_seed_line_reads_the_default_seed_of_one(tmp_path):
+    unseeded = {key: value for key, value in CONFIG.items() if key != "seed"}
+    answer = type("Answer", (), {"result": "sat", "rlimit_used": 200})()
+    path = tmp_path / "cells" / "test_cell.json"
+    build.write_record("test_cell", unseeded, answer, 1.0, path)
+    assert build.read_record(path, unseeded)["seed"] == 1
+    assert build.read_record(record(tmp_path, seed=1), unseeded)["seed"] == 1
+
+
+def test_the_solve_time_keeps_its_milliseconds(tmp_path):
+    answer = type("Answer", (), {"result": "sat", "rlimit_used": 200})()
+    path = tmp_path / "cells" / "test_cell.json"
+    build.write_record("test_cell", CONFIG, answer, 2.4567, path)
+    assert build.read_record(path, CONFIG)["seconds"] == 2.457

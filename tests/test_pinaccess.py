@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from pinaccess import access, cli, layout
+from pinaccess import access, cli, layout, report
 from pinaccess.rules import CheckError, Rules
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,6 +56,11 @@ def test_bar_gives_its_hand_count(rules):
     assert points("pinaccess_bar", rules) == {"A": [(0.48, 1.68), (0.96, 1.68), (1.44, 1.68)]}
 
 
+def test_bar_moved_below_zero_keeps_its_points_on_the_cells_own_tracks(rules):
+    # The whole cell 1.89 um down: the tracks count from the boundary, so the same three points move with it.
+    assert points("pinaccess_bar_moved_down", rules) == {"A": [(0.48, -0.21), (0.96, -0.21), (1.44, -0.21)]}
+
+
 def test_bar_shortened_by_5_nm_loses_the_first_point(rules):
     assert points("pinaccess_bar_short", rules) == {"A": [(0.96, 1.68), (1.44, 1.68)]}
 
@@ -100,6 +105,13 @@ def test_report_names_the_pin_with_fewest_points(capsys, tmp_path, name, fewest)
     lines = text.splitlines()
     verdict = lines.index("We found no misses.")
     assert lines[verdict - 1] == "" and lines[verdict - 2].startswith("| B | ")
+
+
+def test_the_summary_row_gives_the_digest_before_the_cells_name(rules):
+    cell = layout.read(CASES / "pinaccess_bar.gds")
+    text = report.markdown([report.Result(cell, {"A": [(480, 1680), (960, 1680)]})], rules, "pinaccess")
+    row = next(line for line in text.splitlines() if line.startswith(f"| {cell.path} |"))
+    assert row.split(" | ")[1:3] == [cell.digest[:16], "pinaccess_bar"]
 
 
 def test_misses_are_listed_and_fail(capsys, tmp_path):
@@ -210,6 +222,8 @@ def test_fallback_rule_names_its_section(rules):
     ("pinaccess_power_only", "has no signal pin labels, only VDD, VSS"),
     ("pinaccess_label_off_metal1", "label 'A' at (0.96, 2.52) um sits on no Metal1 shape"),
     ("pinaccess_no_boundary", "has no prBoundary (189/4)"),
+    ("pinaccess_odd_width", "boundary 2.02 by 3.78 um is not a whole number of CoreSite sites"),
+    ("pinaccess_signal_on_metal2", "label 'A' at (0.96, 1.68) um is a signal label on Metal2 (10/25)"),
 ])
 def test_check_that_cannot_run_fails_with_one_line(capsys, tmp_path, name, reason):
     gds = CASES / f"{name}.gds" if name.startswith("pinaccess_") else tmp_path / f"{name}.gds"

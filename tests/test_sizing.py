@@ -1,4 +1,6 @@
 import math
+import shutil
+from pathlib import Path
 
 import pytest
 
@@ -98,7 +100,7 @@ def test_a_failed_or_garbled_run_fails(garbled):
 @pytest.mark.parametrize("name, message", [
     ("limits_at_temp.toml", "can move VDD only"),
     ("limits_garbled.toml", "limits_garbled.toml"),
-    ("limits_no_vddl.toml", "cannot read 'vddl'"),
+    ("limits_no_vddl.toml", "corner typ: cannot read 'vddl'"),
     ("missing.toml", "No such file"),
 ])
 def test_a_specification_that_cannot_serve_fails(name, message):
@@ -177,3 +179,64 @@ def test_no_rows_anywhere_fails(tmp_path):
     root = placement_root(tmp_path, None, 'limits = "x"\n')
     with pytest.raises(sizing.SizingError, match="no rows"):
         sizing.placement("test_cell", root)
+
+
+# The modes of the command line, on a six-device model shifter in a root of its own
+
+MODEL_ROOT = Path(__file__).resolve().parent / "cases" / "sizing" / "model_root"
+MODEL = "chb_model_shift"
+
+
+@pytest.fixture
+def model_root(monkeypatch, tmp_path):
+    monkeypatch.setattr(sizing, "ROOT", MODEL_ROOT)
+    monkeypatch.setenv("JOBS", "2")
+    monkeypatch.setenv("OUT", str(tmp_path / "runs"))
+    return MODEL_ROOT
+
+
+def copied_root(monkeypatch, tmp_path):
+    root = tmp_path / "root"
+    shutil.copytree(MODEL_ROOT, root)
+    monkeypatch.setattr(sizing, "ROOT", root)
+    return root
+
+
+def test_the_sweep_mode_judges_the_model_cell(capsys, model_root):
+    assert sizing.main([MODEL, "sweep"]) == 0
+    out = capsys.readouterr().out
+    assert "chosen: meets every row" in out
+    assert "chb_model_shift_delay" in out
+
+
+def test_the_power_up_mode_runs_at_the_five_mos_corners(capsys, model_root):
+    assert sizing.main([MODEL, "power_up"]) == 0
+    lines = [line for line in capsys.readouterr().out.splitlines() if ": X = " in line]
+    assert [line.split(":")[0] for line in lines] == list(sizing.POWER_UP_PROCESSES)
+
+
+def test_the_extracted_mode_sets_the_drawn_cell_beside_its_schematic(capsys, model_root):
+    assert sizing.main([MODEL, "extracted"]) == 0
+    out = capsys.readouterr().out
+    assert "wiring on NB: 1.00 fF in the sizing file, 2.00 fF extracted" in out
+    assert "wiring on AN: 0.00 fF in the sizing file, 1.00 fF extracted" in out
+    assert "tpd_ns: extracted / schematic = " in out
+
+
+def test_a_sweep_with_a_failed_run_returns_an_error_status(capsys, model_root, monkeypatch, tmp_path):
+    # The kit's model library has no section for the corner's process, so ngspice fails the run.
+    root = copied_root(monkeypatch, tmp_path)
+    limits = root / "limits.toml"
+    limits.write_text(limits.read_text().replace('process = "tt"', 'process = "nokit"'))
+    assert sizing.main([MODEL, "sweep"]) == 1
+    captured = capsys.readouterr()
+    assert "run failed: chosen at typ: error:" in captured.out
+    assert "sizing: 1 of 1 sizes have a failed run" in captured.err
+
+
+def test_a_sizing_file_without_its_wiring_fails_with_a_message(capsys, model_root, monkeypatch, tmp_path):
+    root = copied_root(monkeypatch, tmp_path)
+    path = root / "cells" / MODEL / "sizing" / "sizing.toml"
+    path.write_text(path.read_text().replace("[wiring_ff]\nNB = 1.0\n", ""))
+    assert sizing.main([MODEL, "sweep"]) == 1
+    assert capsys.readouterr().err == f"sizing: {path}: no wiring_ff\n"

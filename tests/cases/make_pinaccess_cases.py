@@ -5,7 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-LAYERS = {"Metal1": (8, 0), "Metal1.text": (8, 25), "Via1": (19, 0), "Metal2": (10, 0), "prBoundary": (189, 4)}
+LAYERS = {"Metal1": (8, 0), "Metal1.text": (8, 25), "Via1": (19, 0), "Metal2": (10, 0), "Metal2.text": (10, 25),
+          "prBoundary": (189, 4)}
 
 HEIGHT = 3780
 SITE = 480
@@ -14,12 +15,13 @@ SITE = 480
 BAR = (335, 1575, 1700, 1785)
 
 
-def write(folder, name, sites, metal1=(), metal2=(), vias=(), labels=(), rails=True, boundary=True):
+def write(folder, name, sites, metal1=(), metal2=(), vias=(), labels=(), rails=True, boundary=True,
+          metal2_labels=(), extra_width=0, shift=0):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
     index = {key: layout.layer(*value) for key, value in LAYERS.items()}
-    width = sites * SITE
+    width = sites * SITE + extra_width
 
     if boundary:
         cell.shapes(index["prBoundary"]).insert(db.Box(0, 0, width, HEIGHT))
@@ -29,8 +31,13 @@ def write(folder, name, sites, metal1=(), metal2=(), vias=(), labels=(), rails=T
     for layer, boxes in (("Metal1", metal1), ("Metal2", metal2), ("Via1", vias)):
         for box in boxes:
             cell.shapes(index[layer]).insert(db.Box(*box))
-    for text, x, y in labels:
-        cell.shapes(index["Metal1.text"]).insert(db.Text(text, db.Trans(x, y)))
+    for layer, texts in (("Metal1.text", labels), ("Metal2.text", metal2_labels)):
+        for text, x, y in texts:
+            cell.shapes(index[layer]).insert(db.Text(text, db.Trans(x, y)))
+
+    # A shifted cell moves as a whole, its boundary included.
+    if shift:
+        cell.transform(db.Trans(0, shift))
 
     # Without time stamps the same script writes the same bytes.
     options = db.SaveLayoutOptions()
@@ -71,6 +78,12 @@ def main(folder):
     write(folder, "pinaccess_power_only", 4, metal1=[BAR])
     write(folder, "pinaccess_label_off_metal1", 4, metal1=[BAR], labels=[("A", 960, 2520)])
     write(folder, "pinaccess_no_boundary", 4, metal1=[BAR], labels=[("A", 960, 1680)], boundary=False)
+    write(folder, "pinaccess_odd_width", 4, metal1=[BAR], labels=[("A", 960, 1680)], extra_width=100)
+    write(folder, "pinaccess_signal_on_metal2", 4, metal1=[BAR], metal2=[(860, 1580, 1060, 1780)],
+          metal2_labels=[("A", 960, 1680)])
+
+    # the bar with its boundary starting below y = 0
+    write(folder, "pinaccess_bar_moved_down", 4, metal1=[BAR], labels=[("A", 960, 1680)], shift=-1890)
 
 
 if __name__ == "__main__":
