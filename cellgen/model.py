@@ -484,10 +484,14 @@ class CellModel:
         self.trunks = {}
         self.nets = nets
         self.rail = {"VSS": 0, "VDD": t.height}
+        metal2_nets = self.config.get("metal2_trunks", [])
         for net, terms in sorted(nets.items()):
             foot = net == "VDDL" and bool(self.island)
             rail = net in self.rail or foot
             count = trunks_of.get(net, 1 if rail else 2)
+            if net in metal2_nets and (rail or net in pins and count < 2):
+                raise ModelError(f"{self.circuit.name}: net {net} may have no trunk on Metal2, since "
+                                 f"{'a rail net keeps its trunks on Metal1' if rail else 'a pin keeps its first trunk on a track'}")
             if not rail and len(terms) == 1 and net not in pins:
                 self.lone(terms[0])
                 continue
@@ -518,9 +522,23 @@ class CellModel:
                     self.add(y >= t.trunk_low - z3.If(wide, 0, slack), y <= t.trunk_high + z3.If(wide, 0, slack))
                 lo, hi = grid_int(f"lo_{key}"), grid_int(f"hi_{key}")
                 used = z3.BoolVal(True) if (index == 0 and not rail) else z3.Bool(f"used_{key}")
-                self.add(lo >= 0, hi <= self.width, z3.Implies(used, hi - lo >= z3.If(wide, t.m1_length_min, t.strip_length_min)))
-                self.rect("M1", net, lo, hi, y - half, y + half, used, f"trunk_{key}")
-                trunks.append(dict(y=y, lo=lo, hi=hi, used=used, rail=False, key=key, wide=wide, track=track))
+                metal2 = None
+                if net in metal2_nets and track is None:
+                    metal2 = z3.Bool(f"metal2_{key}")
+                if metal2 is None:
+                    self.add(lo >= 0, hi <= self.width, z3.Implies(used, hi - lo >= z3.If(wide, t.m1_length_min, t.strip_length_min)))
+                    self.rect("M1", net, lo, hi, y - half, y + half, used, f"trunk_{key}")
+                else:
+                    # A Metal2 trunk meets its drops and links on Metal2, so it carries no via of its own.
+                    on_metal1 = z3.And(used, z3.Not(metal2))
+                    self.add(lo >= 0, hi <= self.width,
+                             z3.Implies(on_metal1, hi - lo >= z3.If(wide, t.m1_length_min, t.strip_length_min)),
+                             z3.Implies(z3.And(used, metal2), z3.And(hi - lo >= t.m2_length_min, z3.Not(wide))))
+                    self.rect("M1", net, lo, hi, y - half, y + half, on_metal1, f"trunk_{key}")
+                    m2_half = t.via_m2_half[0]
+                    self.rect("M2", net, lo, hi, y - m2_half, y + m2_half, z3.And(used, metal2), f"trunk2_{key}")
+                trunks.append(dict(y=y, lo=lo, hi=hi, used=used, rail=False, key=key, wide=wide, track=track,
+                                   metal2=metal2))
             for index in range(1, len(trunks)):
                 if not trunks[index]["rail"]:
                     self.link(net, trunks, index)
@@ -559,6 +577,9 @@ class CellModel:
         self.add(x >= t.m2_edge + t.via_m2_half[0], x <= self.width - t.m2_edge - t.via_m2_half[0])
         parent_y = z3.IntVal(0)
         on_foot = z3.BoolVal(False)
+        # Where the net may have Metal2 trunks, a link has no via at an end that meets one.
+        metal2_net = any(other.get("metal2") is not None for other in trunks[:index + 1])
+        parent_metal2 = z3.BoolVal(False)
         for choice in range(index):
             other = trunks[choice]
             chosen = z3.And(trunk["used"], parent == choice)
@@ -569,28 +590,55 @@ class CellModel:
                 self.add(z3.Implies(chosen, z3.And(z3.Not(jog), self.within_foot(x))))
             elif not other["rail"]:
                 self.add(z3.Implies(chosen, z3.And(other["lo"] <= x - t.via_m1_half[1], x + t.via_m1_half[1] <= other["hi"])))
-                self.add(z3.Implies(z3.And(chosen, z3.Not(jog)), other["wide"]))
+                if other.get("metal2") is None:
+                    self.add(z3.Implies(z3.And(chosen, z3.Not(jog)), other["wide"]))
+                else:
+                    parent_metal2 = z3.Or(parent_metal2, z3.And(parent == choice, other["metal2"]))
+                    self.add(z3.Implies(z3.And(chosen, z3.Not(jog), z3.Not(other["metal2"])), other["wide"]))
         self.add(z3.Implies(trunk["used"], z3.And(trunk["lo"] <= x - t.via_m1_half[1], x + t.via_m1_half[1] <= trunk["hi"])))
         low, high = smaller(trunk["y"], parent_y), larger(trunk["y"], parent_y)
         self.rect("M1", net, x - t.m1_half, x + t.m1_half, low, high, z3.And(trunk["used"], jog), f"jog_{key}")
         m2 = z3.And(trunk["used"], z3.Not(jog))
-        self.add(z3.Implies(m2, trunk["wide"]))
+        if not metal2_net:
+            self.add(z3.Implies(m2, trunk["wide"]))
+            self.add(z3.Implies(m2, high - low >= t.via_space))
+            self.wire2(net, x, low, high, m2, f"link_{key}", (0, self.width), on_foot)
+            return
+        own_metal2 = trunk["metal2"] if trunk.get("metal2") is not None else z3.BoolVal(False)
+        self.add(z3.Implies(z3.And(trunk["used"], jog), z3.And(z3.Not(own_metal2), z3.Not(parent_metal2))))
+        self.add(z3.Implies(z3.And(m2, z3.Not(own_metal2)), trunk["wide"]))
         self.add(z3.Implies(m2, high - low >= t.via_space))
-        self.wire2(net, x, low, high, m2, f"link_{key}", (0, self.width), on_foot)
+        own_low = trunk["y"] <= parent_y
+        self.wire2(net, x, low, high, m2, f"link_{key}", (0, self.width), on_foot,
+                   bare_low=z3.If(own_low, own_metal2, parent_metal2),
+                   bare_high=z3.If(own_low, parent_metal2, own_metal2))
 
     def within_foot(self, x):
         half = self.template.via_m2_half[0]
         return z3.And(self.foot[0] <= x - half, x + half <= self.foot[1])
 
-    def wire2(self, net, x, low, high, present, owner, bounds, on_foot=z3.BoolVal(False)):
-        """Metal2 between two vias, long enough for Mn.d, or from a via down into the VDDL foot."""
+    def wire2(self, net, x, low, high, present, owner, bounds, on_foot=z3.BoolVal(False), bare_low=None,
+              bare_high=None):
+        """Metal2 between two vias, long enough for Mn.d, or from a via down into the VDDL foot.
+
+        An end that meets a Metal2 trunk (bare_low, bare_high) has no via and ends at the trunk's far edge.
+        """
         t = self.template
-        self.via_at(net, x, low, z3.And(present, z3.Not(on_foot)), owner, bounds)
-        self.via_at(net, x, high, present, owner, bounds)
         end = t.via_m2_half[1]
         bottom, top = grid_int(f"m2_lo_{owner}"), grid_int(f"m2_hi_{owner}")
-        self.add(z3.Implies(present, z3.And(top >= high + end, top - bottom >= t.m2_length_min)))
-        self.add(z3.Implies(z3.And(present, z3.Not(on_foot)), bottom <= low - end))
+        if bare_low is None and bare_high is None:
+            self.via_at(net, x, low, z3.And(present, z3.Not(on_foot)), owner, bounds)
+            self.via_at(net, x, high, present, owner, bounds)
+            self.add(z3.Implies(present, z3.And(top >= high + end, top - bottom >= t.m2_length_min)))
+            self.add(z3.Implies(z3.And(present, z3.Not(on_foot)), bottom <= low - end))
+        else:
+            bare_low = bare_low if bare_low is not None else z3.BoolVal(False)
+            bare_high = bare_high if bare_high is not None else z3.BoolVal(False)
+            trunk = t.via_m2_half[0]
+            self.via_at(net, x, low, z3.And(present, z3.Not(on_foot), z3.Not(bare_low)), owner, bounds)
+            self.via_at(net, x, high, z3.And(present, z3.Not(bare_high)), owner, bounds)
+            self.add(z3.Implies(present, z3.And(top >= high + z3.If(bare_high, trunk, end), top - bottom >= t.m2_length_min)))
+            self.add(z3.Implies(z3.And(present, z3.Not(on_foot)), bottom <= low - z3.If(bare_low, trunk, end)))
         self.add(z3.Implies(z3.And(present, on_foot), bottom == 0))
         half = t.via_m2_half[0]
         shape = self.rect("M2", net, x - half, x + half, bottom, top, present, owner, (bounds[0] - half, bounds[1] + half))
@@ -611,6 +659,7 @@ class CellModel:
         via_y = grid_int(f"via_{key}")
         trunk_y = z3.IntVal(0)
         on_foot = z3.BoolVal(False)
+        to_metal2 = None
         for index, trunk in enumerate(trunks):
             chosen = choice == index
             trunk_y = z3.If(chosen, trunk["y"], trunk_y)
@@ -621,6 +670,16 @@ class CellModel:
             elif trunk["rail"]:
                 reach = z3.If(trunk["y"] == 0, term.bottom <= 0, term.top >= t.height)
                 self.add(z3.Implies(z3.And(chosen, z3.Not(drop)), reach))
+            elif trunk.get("metal2") is not None:
+                # A terminal reaches a Metal2 trunk by its drop alone.
+                metal2 = trunk["metal2"]
+                self.add(z3.Implies(z3.And(chosen, metal2), drop),
+                         z3.Implies(z3.And(chosen, drop, z3.Not(metal2)), trunk["wide"]))
+                to_metal2 = z3.Or(to_metal2 if to_metal2 is not None else z3.BoolVal(False), z3.And(chosen, metal2))
+                margin = z3.If(drop, t.via_m1_half[1], t.m1_half)
+                self.add(z3.Implies(chosen, z3.And(trunk["lo"] <= term.x - margin, term.x + margin <= trunk["hi"])))
+                self.add(z3.Implies(z3.And(chosen, z3.Not(drop)),
+                                    z3.And(term.bottom <= trunk["y"], trunk["y"] <= term.top)))
             else:
                 self.add(z3.Implies(z3.And(chosen, drop), trunk["wide"]))
                 margin = z3.If(drop, t.via_m1_half[1], t.m1_half)
@@ -633,7 +692,11 @@ class CellModel:
         self.rect("M1", term.net, term.x - vx, term.x + vx, via_y - vy, via_y + vy, drop, f"{term.owner}_pad",
                   (term.bounds[0] - vx, term.bounds[1] + vx))
         low, high = smaller(via_y, trunk_y), larger(via_y, trunk_y)
-        self.wire2(term.net, term.x, low, high, drop, f"drop_{key}", term.bounds, on_foot)
+        if to_metal2 is None:
+            self.wire2(term.net, term.x, low, high, drop, f"drop_{key}", term.bounds, on_foot)
+        else:
+            self.wire2(term.net, term.x, low, high, drop, f"drop_{key}", term.bounds, on_foot,
+                       bare_low=z3.And(to_metal2, trunk_y <= via_y), bare_high=z3.And(to_metal2, trunk_y > via_y))
         self.strip(term)
 
     # spacing between every pair of shapes

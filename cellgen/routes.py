@@ -17,7 +17,7 @@ import z3
 
 MARKER = "# Routing and access points, written by python3 -m cellgen.routes"
 REACH = re.compile(r"^(strip|drop) (\d+|rail|foot)$")
-TRUNK_KEYS = {"track", "wide", "jog", "link"}
+TRUNK_KEYS = {"track", "wide", "jog", "link", "metal2"}
 
 
 class RouteError(Exception):
@@ -30,6 +30,7 @@ class Trunk:
     track: int = None
     parent: object = None  # an earlier trunk's index, "rail" or "foot"
     jog: bool = None
+    metal2: bool = False
 
 
 @dataclass
@@ -63,7 +64,12 @@ def parse_trunk(item, where):
         raise RouteError(f"{where}: wide is true or false")
     if "jog" in item and "link" in item:
         raise RouteError(f"{where}: a trunk joins by a jog or a link, not both")
-    trunk = Trunk(wide, track)
+    metal2 = item.get("metal2", False)
+    if not isinstance(metal2, bool):
+        raise RouteError(f"{where}: metal2 is true or false")
+    if metal2 and (track is not None or wide):
+        raise RouteError(f"{where}: a trunk on Metal2 lies on no track and is not wide")
+    trunk = Trunk(wide, track, metal2=metal2)
     for how in ("jog", "link"):
         if how in item:
             trunk.parent = parent_of(item[how], where)
@@ -148,6 +154,10 @@ def constraints(cell_model, routes):
             elif spec.track is not None:
                 raise RouteError(f"{where}: only a pin's first trunk lies on a track")
             fixed.append((where, trunk["wide"] == spec.wide))
+            if trunk.get("metal2") is not None:
+                fixed.append((where, trunk["metal2"] == spec.metal2))
+            elif spec.metal2:
+                raise RouteError(f"{where}: net {net} is not among the generator input's metal2_trunks")
             if not z3.is_true(trunk["used"]):
                 fixed.append((where, trunk["used"]))
             if "parent" in trunk:
@@ -220,6 +230,8 @@ def from_answer(cell_model, answer):
                 item["track"] = value(model, trunk["track"])
             else:
                 item["wide"] = value(model, trunk["wide"])
+            if trunk.get("metal2") is not None and value(model, trunk["metal2"]):
+                item["metal2"] = True
             if "parent" in trunk:
                 item["jog" if value(model, trunk["jog"]) else "link"] = name(value(model, trunk["parent"]))
             listed.append(item)

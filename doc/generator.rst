@@ -35,6 +35,15 @@ terminal reaches a trunk with its own strip or by a Metal2 drop. VDD and VSS
 terminals may reach their rail with their strip, and VDDL terminals may drop
 on Metal2 straight into the VDDL foot, which with the stripe is VDDL's rail.
 
+A net that the generator input lists under ``metal2_trunks`` may lay any
+trunk but a pin's first on Metal2, Mn.a wide. Its terminals reach such a
+trunk by their drops alone, and a drop or link meets it on Metal2 with no
+via at that end, running on to the trunk's far edge. A rail net keeps its
+trunks on Metal1. A cell whose nets must cross the VDDL island, where the
+island's contact columns leave Metal1 little room, needs this. A net that is
+not listed gets the same constraints as before, so the cells drawn before
+keep their layouts.
+
 Every pair of shapes on Metal1, Metal2 and GatPoly keeps its rule's spacing
 (M1.e next to the rails), unless the two are of one net and overlap across a
 whole wire width, so that no neck or notch forms. Two trunks of one net that
@@ -57,7 +66,7 @@ The generator input commits the routing as well as the placement, under a
 table ``[routes.NET]`` for each net that has trunks. ``trunks`` lists the
 net's Metal1 trunks in order. A pin's first trunk names its ``track`` and
 is wide, and any other trunk says whether it is ``wide``, that is wide
-enough to carry a via. Every trunk after the first joins an earlier one,
+enough to carry a via, and whether it lies on ``metal2``. Every trunk after the first joins an earlier one,
 named by its index, by a Metal1 ``jog`` or a Metal2 ``link``. On VSS, VDD
 and VDDL the rail, or the VDDL foot, stands before the listed trunks and is
 named ``rail`` or ``foot``. ``reach`` says how each terminal reaches its net,

@@ -115,6 +115,11 @@ def test_a_pin_with_one_access_point_is_a_listed_miss(searched, template):
     (lambda table: table["VSS"]["reach"].update({"MN.s": "drop foot"}), "net VSS has no foot"),
     (lambda table: table.update({"Q": table["Y"]}), "net Q, which has no trunk"),
     (lambda table: table["Y"]["trunks"][0].update({"wide": "yes"}), "wide is true or false"),
+    (lambda table: table["Y"]["trunks"][1].update({"metal2": "yes"}), "metal2 is true or false"),
+    (lambda table: table["Y"]["trunks"][1].update({"metal2": True, "wide": True}),
+     "a trunk on Metal2 lies on no track and is not wide"),
+    (lambda table: table["Y"]["trunks"][1].update({"metal2": True, "wide": False}),
+     "net Y is not among the generator input's metal2_trunks"),
 ])
 def test_a_missing_or_garbled_assignment_fails(searched, template, change, message):
     fails(searched, template, change, message)
@@ -140,3 +145,44 @@ def test_the_search_replaces_only_the_routes_that_it_wrote():
     assert tomllib.loads(second)["routes"]["A"]["trunks"] == [{"track": 5}]
     with pytest.raises(routes.RouteError, match="did not write"):
         routes.replace(head + "[routes.A]\naccess = [1]\n", "")
+
+
+# Trunks on Metal2
+
+def test_a_rail_net_may_have_no_trunk_on_metal2(template):
+    circuit = cdl.read(f"{CASES}/inverter.cdl")
+    config = dict(tomllib.load(open(f"{CASES}/inverter.toml", "rb")), metal2_trunks=["VSS"])
+    with pytest.raises(model.ModelError, match="net VSS may have no trunk on Metal2"):
+        model.CellModel(circuit, config, template)
+
+
+def test_a_trunk_on_metal2_is_drawn_clean_and_its_drop_meets_it_without_a_via(template, tmp_path):
+    from cellgen import build, drc
+
+    # The inverter case one site wider, with Y's second trunk held on Metal2.
+    circuit = cdl.read(f"{CASES}/inverter.cdl")
+    config = dict(model.free_config(tomllib.load(open(f"{CASES}/inverter.toml", "rb"))), width_sites=4,
+                  metal2_trunks=["Y"], rlimit=100000000)
+    free = model.CellModel(circuit, config, template)
+    trunk = free.trunks["Y"][1]
+    free.add(trunk["used"], trunk["metal2"])
+    answer = model.solve(free)
+    table = tomllib.loads(routes.dump(routes.from_answer(free, answer), "for the test"))["routes"]
+    assert table["Y"]["trunks"][1]["metal2"] is True
+    assert [label for label, how in table["Y"]["reach"].items() if how == "drop 1"]
+
+    # The committed routes draw it again, with a Via1 at each pad on Metal1 and none on the Metal2 trunk.
+    fixed = model.CellModel(circuit, dict(config, routes=table), template)
+    answer = model.solve(fixed)
+    shapes, _contacts = fixed.realise(answer.model)
+    trunks = [shape for shape in shapes if shape[0] == "M2" and shape[1] == "Y" and shape[6].startswith("trunk2_")]
+    assert len(trunks) == 1
+    _, _, x0, y0, x1, y1, _ = trunks[0]
+    vias = [shape for shape in shapes if shape[0] == "Via1" and shape[1] == "Y"]
+    assert vias and not [via for via in vias if via[3] < y1 and via[5] > y0]
+
+    # The kit's deck finds nothing in the drawn cell.
+    drawing = build.draw(fixed, answer)
+    path = tmp_path / "test_inv.gds"
+    build.write_gds("test_inv", drawing, build.pin_shapes(fixed, drawing), build.label_points(fixed, answer), path)
+    assert drc.run("test_inv", path, tmp_path / "drc") == []
