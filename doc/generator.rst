@@ -242,3 +242,41 @@ search of its routes used 452 million of its ``search_rlimit`` of 600
 million and found access points A 2 and X 4. With those routes committed,
 the build's question uses 7.8 million of 20 million, in 8 s, where the free
 question took 874 s on this machine and 467 s in CI on two cores.
+
+chb_lsup_lk_1
+-------------
+
+The cell is not drawn yet. Its schematic (*chb_lsup_lk_1 sizing*) has 20
+devices and 42 fingers, 16 of them in the VDDL island, and 13 signal nets.
+We asked the free model
+about the floorplans below with seed 1 on 2026-12-20 and 2026-12-21, through
+a script outside the repository that builds the model from a generator input
+and asks the decision question alone. Every floorplan keeps the VDDH PMOS in
+one chain (MP5, MP1, MPO, MP2, MP6) and the island in two (MPI, MP4 and MP7,
+then MPS and MP3), except the first, whose island is one chain that starts
+with MP7.
+
+============================================================  ============  =================  ==========================
+floorplan                                                     sites         answer             rlimit used
+============================================================  ============  =================  ==========================
+the first draft: N1 stack and hysteresis branch over the      44            unsat              33 million
+island, MPI in nine fingers, MN1 to MN3 in four
+every NMOS but the N2 stack over the island in one chain,     45, 48, 52    unsat              20, 146 and 129 million
+one contact a column at the top of that row
+hysteresis branch over the island, both stacks right of it    58            unsat              37 million
+N1 stack over the island, the rest right of it                49, 50, 53    unsat              253, 170 and 236 million
+every NMOS right of the island, none over it                  72            unsat              989 million
+the second floorplan with ten nets free to use Metal2         45, 48        unsat              37 and 60 million
+trunks
+the same, every gate over the island above its row and the    45, 48, 51    unsat              233, 84 and 149 million
+contacts at the bottom
+============================================================  ============  =================  ==========================
+
+The island and the VDDH PMOS alone answer sat at 45 sites, and so do they
+with MNI and either MNS or MN4 over the island, but not with all three. The
+unsat cores that we took, with every constraint tracked, name the poly of
+MPI's gate, the gates of MN1 to MN3 and the actives on either side, which is
+the band between the island and the row over it, together with the drops of
+AN and X. We have not found the constraint that the answers rest on, so the
+cell stands on the pending list. From the second row on, MN1 to MN3 are
+2.49 um wide and fold into three fingers each.

@@ -22,6 +22,8 @@
 *
 * Output. MPO takes Q1, which reaches the full VDD while A is low where N1 stops a diode drop
 * below it, and MNO takes N1. MPO and MNO are ours.
+*
+* MN1 to MN3 are 2.49 um wide, so that each folds into three fingers on the 5 nm grid.
 
 .SUBCKT chb_lsup_lk_1 A X VDDL VDD VSS
 *.PININFO A:I X:O VDDL:B VDD:B VSS:B
@@ -31,9 +33,9 @@ MP4 H A VDDL VDDL sg13_lv_pmos m=1 w=900.00n l=300.00n ng=1
 MPS AN X H VDDL sg13_lv_pmos m=1 w=700.00n l=300.00n ng=1
 MN4 L A VSS VSS sg13_lv_nmos m=1 w=2.40u l=300.00n ng=1
 MNS AN X L VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
-MN1 N1 A S1 VSS sg13_lv_nmos m=1 w=2.50u l=500.00n ng=1
-MN2 S1 A S2 VSS sg13_lv_nmos m=1 w=2.50u l=500.00n ng=1
-MN3 S2 A VSS VSS sg13_lv_nmos m=1 w=2.50u l=500.00n ng=1
+MN1 N1 A S1 VSS sg13_lv_nmos m=1 w=2.49u l=500.00n ng=1
+MN2 S1 A S2 VSS sg13_lv_nmos m=1 w=2.49u l=500.00n ng=1
+MN3 S2 A VSS VSS sg13_lv_nmos m=1 w=2.49u l=500.00n ng=1
 MP3 S1 X AN VDDL sg13_lv_pmos m=1 w=150.00n l=300.00n ng=1
 MN5 N2 AN S5 VSS sg13_lv_nmos m=1 w=900.00n l=300.00n ng=1
 MN6 S5 AN S6 VSS sg13_lv_nmos m=1 w=900.00n l=300.00n ng=1

@@ -14,13 +14,13 @@ chb_lsup_lk_1 is the up-shifter of the lead paper, *Design of High-Performance, 
 
 | device | W (um) | L (um) | fingers | role |
 |---|---|---|---|---|
-| MPI | 4.50 | 0.30 | 9 of 0.50 | Schmitt inverter, pull-up |
+| MPI | 4.50 | 0.30 | 10 of 0.45 | Schmitt inverter, pull-up |
 | MNI | 0.30 | 0.30 | 1 | Schmitt inverter, pull-down |
 | MP4 | 0.90 | 0.30 | 2 of 0.45 | hysteresis, pull-up branch on A |
 | MPS | 0.70 | 0.30 | 2 of 0.35 | switch of MP4's branch, gate X |
 | MN4 | 2.40 | 0.30 | 5 of 0.48 | hysteresis, pull-down branch on A |
 | MNS | 0.30 | 0.13 | 1 | switch of MN4's branch, gate X |
-| MN1, MN2, MN3 | 2.50 | 0.50 | 4 of 0.625 each | N1 stack, gate A |
+| MN1, MN2, MN3 | 2.49 | 0.50 | 3 of 0.83 each | N1 stack, gate A |
 | MN5, MN6, MN7 | 0.90 | 0.30 | 1 each | N2 stack, gate AN |
 | MP3 | 0.15 | 0.30 | 1 | lifts the N1 stack's middle to AN, gate X |
 | MP7 | 0.15 | 0.30 | 1 | lifts the N2 stack's middle to VDDL, gate N1 |
@@ -43,39 +43,41 @@ MP3 and MP7 cut the leakage of the stack that is off: the upper device of that s
 
 ## Results of the chosen size
 
+We refolded the netlist for drawing. MN1 to MN3 went from 2.50 to 2.49 um, so that each folds into three fingers on the 5 nm grid and the three make one diffusion chain, and MPI folds into ten fingers, so that both ends of its chain are VDDL. The tables below come from the refolded netlist. Against the first fold, the rising delay at the cold points fell by 4.9 and 5.4 %, no other delay moved by more than 2.2 %, and no hysteresis by more than 0.6 %.
+
 | figure | typ_1p20V_25C | slow_1p08V_125C | slow_1p08V_m40C | slow-hot, VDD 1.32 V | slow-cold, VDD 1.32 V | limit |
 |---|---|---|---|---|---|---|
-| tpd_lh | 10.20 ns | 17.65 ns | 241.8 ns | 16.01 ns | 230.6 ns | |
-| tpd_hl | 12.36 ns | 16.17 ns | 443.4 ns | 14.97 ns | 432.5 ns | |
-| tpd | 12.36 ns | 17.65 ns | 443.4 ns | 16.01 ns | 432.5 ns | 25 ns warm, 2500 ns cold, goals 5 ns at typ and 100 ns cold |
-| static power, mean | 146.4 pW | 1409 pW | 6.8 pW | 1763 pW | 23.3 pW | 1000 pW at typ, goal 220 pW |
-| vddl_min | 318.8 mV | 274.2 mV | 291.1 mV | 270.7 mV | 288.8 mV | 400 mV at typ, 360 mV at each slow point, goal 300 mV at typ |
-| internal energy | 36.9 fJ | 31.5 fJ | 38.4 fJ | 45.1 fJ | 54.7 fJ | goal 30 fJ at typ |
-| vth_rise | 207.2 mV | 207.0 mV | 196.5 mV | 207.1 mV | 196.5 mV | |
-| vth_fall | 167.0 mV | 153.2 mV | 161.1 mV | 153.4 mV | 161.3 mV | |
-| hysteresis | 40.2 mV | 53.8 mV | 35.3 mV | 53.7 mV | 35.2 mV | 20 to 100 mV |
+| tpd_lh | 10.19 ns | 17.43 ns | 230.0 ns | 15.73 ns | 218.1 ns | |
+| tpd_hl | 12.36 ns | 16.22 ns | 453.0 ns | 15.02 ns | 442.1 ns | |
+| tpd | 12.36 ns | 17.43 ns | 453.0 ns | 15.73 ns | 442.1 ns | 25 ns warm, 2500 ns cold, goals 5 ns at typ and 100 ns cold |
+| static power, mean | 146.7 pW | 1422 pW | 6.8 pW | 1777 pW | 23.3 pW | 1000 pW at typ, goal 220 pW |
+| vddl_min | 318.8 mV | 270.0 mV | 291.1 mV | 270.7 mV | 288.8 mV | 400 mV at typ, 360 mV at each slow point, goal 300 mV at typ |
+| internal energy | 36.9 fJ | 31.5 fJ | 39.0 fJ | 45.2 fJ | 56.0 fJ | goal 30 fJ at typ |
+| vth_rise | 207.3 mV | 206.7 mV | 196.2 mV | 206.7 mV | 196.4 mV | |
+| vth_fall | 167.1 mV | 153.0 mV | 161.1 mV | 153.0 mV | 161.1 mV | |
+| hysteresis | 40.3 mV | 53.7 mV | 35.1 mV | 53.8 mV | 35.2 mV | 20 to 100 mV |
 | power-up X | 0.03 mV | 0.003 mV | 0.000 mV | 0.002 mV | 0.000 mV | goal under 108 mV |
 
-Every row of the specification is met on the folded schematic, the hottest delay with 7.4 ns to spare. The goals of delay, energy, the cold delay and the stretch VDDL are missed, and the static goal is met.
+Every row of the specification is met on the folded schematic, the hottest delay with 7.6 ns to spare. The goals of delay, energy, the cold delay and the stretch VDDL are missed, and the static goal is met.
 
 ## Hysteresis tolerance
 
 | corner | nominal | MP4 -20 % | MP4 +20 % | MN4 -20 % | MN4 +20 % | window |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 40.21 mV | 39.62 mV | 40.60 mV | 37.18 mV | 42.86 mV | 37.18 to 42.86 mV |
-| slow_1p08V_125C | 53.75 mV | 52.92 mV | 54.49 mV | 48.78 mV | 57.96 mV | 48.78 to 57.96 mV |
-| slow_1p08V_m40C | 35.34 mV | 34.80 mV | 35.73 mV | 31.41 mV | 38.35 mV | 31.41 to 38.35 mV |
+| typ_1p20V_25C | 40.25 mV | 39.74 mV | 40.74 mV | 37.29 mV | 42.96 mV | 37.29 to 42.96 mV |
+| slow_1p08V_125C | 53.73 mV | 53.07 mV | 54.41 mV | 48.85 mV | 57.96 mV | 48.85 to 57.96 mV |
+| slow_1p08V_m40C | 35.10 mV | 34.88 mV | 35.72 mV | 31.50 mV | 38.51 mV | 31.50 to 38.51 mV |
 
-MN4 sets most of the hysteresis. With its W doubled to 4.80 um in the same five fingers, the hysteresis on the folded schematic was 51.5 mV at typ, 70.6 mV at slow-hot and 47.8 mV at slow-cold, each outside its corner's window. A doubled MP4 moves it by less, and on the search's stand-in netlist by under 3 mV.
+MN4 sets most of the hysteresis. With its W doubled to 4.80 um in the same five fingers, the hysteresis on the folded schematic was 51.7 mV at typ, 70.9 mV at slow-hot and 47.7 mV at slow-cold, each outside its corner's window, while every row of the specification still held. A doubled MP4 moves it by less, and on the search's stand-in netlist by under 3 mV.
 
 ## Power-up
 
 | MOS corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| X, folded schematic (mV) | 0.03 | 0.00 | 1200.0 | 0.10 | 0.00 |
+| X, folded schematic (mV) | 0.03 | 0.00 | 1200.0 | 0.13 | 0.00 |
 
 With VDDL at 0 V neither stack is driven, so leakage decides the state. At the ff corner the N1 stack leaks more than the N2 stack and X settles high. A leakier N2 stack fixed ff at all five corners on the search's sizes but raised the slow-hot tpd_lh to 25 to 31 ns, so we kept this size and rely on the block's isolation enable, as every shifter does.
 
 ## Run
 
-The chosen size's results come from one `python3 -m benches.sizing chb_lsup_lk_1` run, the tolerance table from one `tolerance` run, the power-up table from one `power_up` run and the doubled MN4 from the same tolerance runs on the changed netlist, all with ngspice-45 on 2026-12-20. The topologies and about 460 sizes screened before them ran on stand-in netlists outside the repository, and only the figures quoted above come from them.
+The chosen size's results come from one `python3 -m benches.sizing chb_lsup_lk_1` run, the tolerance table from one `tolerance` run, the power-up table from one `power_up` run and the doubled MN4 from one sweep of that size alone, all on the refolded netlist with ngspice-45 on 2026-12-21. The topologies and about 460 sizes screened before them ran on stand-in netlists outside the repository, and only the figures quoted above come from them.
