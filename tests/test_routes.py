@@ -165,11 +165,12 @@ def test_a_trunk_on_metal2_is_drawn_clean_and_its_drop_meets_it_without_a_via(te
                   metal2_trunks=["Y"], rlimit=100000000)
     free = model.CellModel(circuit, config, template)
     trunk = free.trunks["Y"][1]
-    free.add(trunk["used"], trunk["metal2"])
+    pad = next(term for term in free.nets["Y"] if term.label == "MP.d")
+    free.add(trunk["used"], trunk["metal2"], pad.choice == 1, pad.drop)
     answer = model.solve(free)
     table = tomllib.loads(routes.dump(routes.from_answer(free, answer), "for the test"))["routes"]
     assert table["Y"]["trunks"][1]["metal2"] is True
-    assert [label for label, how in table["Y"]["reach"].items() if how == "drop 1"]
+    assert table["Y"]["reach"]["MP.d"] == "drop 1"
 
     # The committed routes draw it again, with a Via1 at each pad on Metal1 and none on the Metal2 trunk.
     fixed = model.CellModel(circuit, dict(config, routes=table), template)

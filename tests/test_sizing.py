@@ -215,7 +215,11 @@ def test_the_power_up_mode_runs_at_the_five_mos_corners(capsys, model_root):
     assert [line.split(":")[0] for line in lines] == list(sizing.POWER_UP_PROCESSES)
 
 
-def test_the_extracted_mode_sets_the_drawn_cell_beside_its_schematic(capsys, model_root):
+def test_the_extracted_mode_sets_the_drawn_cell_beside_its_schematic(capsys, model_root, monkeypatch, tmp_path):
+    # The extracted netlist goes where make puts it, in the root's build folder, which git ignores.
+    root = copied_root(monkeypatch, tmp_path)
+    (root / "build" / "extracted").mkdir(parents=True)
+    shutil.copyfile(MODEL_ROOT.parent / f"{MODEL}_extracted.spice", root / "build" / "extracted" / f"{MODEL}.spice")
     assert sizing.main([MODEL, "extracted"]) == 0
     out = capsys.readouterr().out
     assert "wiring on NB: 1.00 fF in the sizing file, 2.00 fF extracted" in out
