@@ -270,7 +270,11 @@ the second floorplan with ten nets free to use Metal2         45, 48        unsa
 trunks
 the same, every gate over the island above its row and the    45, 48, 51    unsat              233, 84 and 149 million
 contacts at the bottom
+every NMOS right of the island with ten nets free to use      68, 70        unknown            3 billion, the limit
+Metal2 trunks
 ============================================================  ============  =================  ==========================
+
+The last two questions ran for 8382 and 8278 s on one core each.
 
 The island and the VDDH PMOS alone answer sat at 45 sites, and so do they
 with MNI and either MNS or MN4 over the island, but not with all three. The
