@@ -659,7 +659,7 @@ class CellModel:
         via_y = grid_int(f"via_{key}")
         trunk_y = z3.IntVal(0)
         on_foot = z3.BoolVal(False)
-        to_metal2 = None
+        to_metal2 = []
         for index, trunk in enumerate(trunks):
             chosen = choice == index
             trunk_y = z3.If(chosen, trunk["y"], trunk_y)
@@ -670,18 +670,15 @@ class CellModel:
             elif trunk["rail"]:
                 reach = z3.If(trunk["y"] == 0, term.bottom <= 0, term.top >= t.height)
                 self.add(z3.Implies(z3.And(chosen, z3.Not(drop)), reach))
-            elif trunk.get("metal2") is not None:
-                # A terminal reaches a Metal2 trunk by its drop alone.
-                metal2 = trunk["metal2"]
-                self.add(z3.Implies(z3.And(chosen, metal2), drop),
-                         z3.Implies(z3.And(chosen, drop, z3.Not(metal2)), trunk["wide"]))
-                to_metal2 = z3.Or(to_metal2 if to_metal2 is not None else z3.BoolVal(False), z3.And(chosen, metal2))
-                margin = z3.If(drop, t.via_m1_half[1], t.m1_half)
-                self.add(z3.Implies(chosen, z3.And(trunk["lo"] <= term.x - margin, term.x + margin <= trunk["hi"])))
-                self.add(z3.Implies(z3.And(chosen, z3.Not(drop)),
-                                    z3.And(term.bottom <= trunk["y"], trunk["y"] <= term.top)))
             else:
-                self.add(z3.Implies(z3.And(chosen, drop), trunk["wide"]))
+                metal2 = trunk.get("metal2")
+                if metal2 is None:
+                    self.add(z3.Implies(z3.And(chosen, drop), trunk["wide"]))
+                else:
+                    # A terminal reaches a Metal2 trunk by its drop alone.
+                    self.add(z3.Implies(z3.And(chosen, metal2), drop),
+                             z3.Implies(z3.And(chosen, drop, z3.Not(metal2)), trunk["wide"]))
+                    to_metal2.append(z3.And(chosen, metal2))
                 margin = z3.If(drop, t.via_m1_half[1], t.m1_half)
                 self.add(z3.Implies(chosen, z3.And(trunk["lo"] <= term.x - margin, term.x + margin <= trunk["hi"])))
                 self.add(z3.Implies(z3.And(chosen, z3.Not(drop)),
@@ -692,11 +689,12 @@ class CellModel:
         self.rect("M1", term.net, term.x - vx, term.x + vx, via_y - vy, via_y + vy, drop, f"{term.owner}_pad",
                   (term.bounds[0] - vx, term.bounds[1] + vx))
         low, high = smaller(via_y, trunk_y), larger(via_y, trunk_y)
-        if to_metal2 is None:
+        if not to_metal2:
             self.wire2(term.net, term.x, low, high, drop, f"drop_{key}", term.bounds, on_foot)
         else:
+            bare = z3.Or(to_metal2)
             self.wire2(term.net, term.x, low, high, drop, f"drop_{key}", term.bounds, on_foot,
-                       bare_low=z3.And(to_metal2, trunk_y <= via_y), bare_high=z3.And(to_metal2, trunk_y > via_y))
+                       bare_low=z3.And(bare, trunk_y <= via_y), bare_high=z3.And(bare, trunk_y > via_y))
         self.strip(term)
 
     # spacing between every pair of shapes

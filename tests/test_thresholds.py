@@ -8,13 +8,11 @@ two-thousandth of VDDL, 0.18 mV at the slow corners, where a flip inside one ste
 step.
 """
 
-import shutil
 from pathlib import Path
 
 import pytest
 
 from benches import shifter, sizing
-from char import ngspice
 from char.__main__ import read_config
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,15 +27,10 @@ def corners():
 
 @pytest.mark.parametrize("corner", corners())
 def test_half_the_rate_moves_neither_threshold_by_more_than_a_millivolt(tmp_path, corner):
-    netlist = tmp_path / f"{CELL}.spice"
-    netlist.write_text(sizing.folded(CELL, {}, sizing.read_sizing(CELL)["wiring_ff"]))
-    shutil.copyfile(ngspice.spiceinit(), tmp_path / ".spiceinit")
-    header = tmp_path / "header.spice"
-    header.write_text(f".lib {ngspice.kit_models() / 'cornerMOSlv.lib'} mos_{corner.process}\n"
-                      f".temp {corner.temp}\n")
-    bench = shifter.Corner(vdd=corner.vdd, vddl=corner.vddl, freq_hz=corner.freq_hz, header=str(header),
-                           netlist=str(netlist), folder=tmp_path)
-    cell = shifter.read_cell(netlist)
+    point = sizing.Point(corner.name, corner.process, corner.temp, corner.vdd, corner.vddl, corner.freq_hz)
+    netlist = sizing.folded(CELL, {}, sizing.read_sizing(CELL)["wiring_ff"])
+    bench = sizing.bench_corner("chosen", point, netlist, tmp_path)
+    cell = shifter.read_cell(bench.netlist)
     rise, fall = shifter.thresholds(cell, bench)
     slower_rise, slower_fall = shifter.thresholds(cell, bench, periods=2 * shifter.TRIANGLE_PERIODS)
     print(f"{corner.name}: rise {rise * 1e3:.3f} and {slower_rise * 1e3:.3f} mV, "
