@@ -70,6 +70,7 @@ class Rect:
     owner: str = ""
     bounds: tuple = (-BIG, BIG)
     on_foot: object = False
+    finger: str = ""
 
 
 @dataclass
@@ -411,17 +412,71 @@ class CellModel:
         if self.island:
             self.terminals.append(self.tie())
 
-    # gates: each device's fingers in a row share a poly bar and one contact
+    # gates: each device's fingers in a row, or each gate line, share a poly bar and one contact
+    def gate_groups(self):
+        """Fingers that share one poly network and one contact: a device's fingers in a row, or a gate line."""
+        devices = {device.name: device for device in self.circuit.devices}
+        line_of = {}
+        names = []
+        for index, line in enumerate(self.config.get("gate_lines", [])):
+            if not isinstance(line, list) or len(line) < 2:
+                raise ModelError(f"gate_lines[{index}]: a gate line names two devices or more, not {line!r}")
+            for device in line:
+                if device not in devices:
+                    raise ModelError(f"gate_lines[{index}]: the CDL has no device {device}")
+                if device in line_of:
+                    raise ModelError(f"gate_lines: {device} stands in two gate lines")
+                line_of[device] = index
+            gates = {devices[device].gate for device in line}
+            if len(gates) > 1:
+                raise ModelError(f"gate_lines[{index}]: {', '.join(line)} have the gates {', '.join(sorted(gates))}, "
+                                 f"and a gate line joins one net")
+            names.append("+".join(line))
+        groups = {}
+        for f in self.fingers:
+            key = ("line", line_of[f.device]) if f.device in line_of else (f.device, f.row)
+            groups.setdefault(key, []).append(f)
+        named = []
+        for key, members in groups.items():
+            if key[0] == "line":
+                name = names[key[1]]
+            else:
+                device, row_name = key
+                name = device if len([k for k in groups if k[0] == device]) == 1 else f"{device}_{row_name}"
+            named.append((name, sorted(members, key=lambda f: f.gx)))
+        return named
+
+    def active_span(self, fingers):
+        """Lowest and highest active edge of fingers, with the contact landing of a narrow finger."""
+        t = self.template
+        low = min(f.y0 if f.w >= 2 * t.cont_land or t.rows[f.row].align == "bottom" else f.y1 - 2 * t.cont_land
+                  for f in fingers)
+        high = max(f.y1 if f.w >= 2 * t.cont_land or t.rows[f.row].align == "top" else f.y0 + 2 * t.cont_land
+                   for f in fingers)
+        return low, high
+
+    def band(self, name, members):
+        """Lower and upper active edge of the band in which a gate line of two rows runs.
+
+        The band keeps clear of every finger in the chains of both rows, not only the line's own, since
+        Gat.d is not asked between a line and its own chains.
+        """
+        rows = sorted({f.row for f in members}, key=lambda row: self.template.rows[row].y0)
+        if len(rows) != 2:
+            raise ModelError(f"gate line {name}: its devices stand in {len(rows)} rows, and a line joins two")
+        chains = {self.finger_chain[f.name] for f in members}
+        lower = [f for index in chains for f in self.chains[index] if f.row == rows[0]]
+        upper = [f for index in chains for f in self.chains[index] if f.row == rows[1]]
+        low, high = self.active_span(lower)[1], self.active_span(upper)[0]
+        if self.config.get("gate_side", {}).keys() & {f.device for f in members}:
+            raise ModelError(f"gate line {name}: a line of two rows runs between them, so it takes no gate_side")
+        return rows[0], low, high
+
     def gates(self):
         t = self.template
         r = self.rules
-        groups = {}
-        for f in self.fingers:
-            groups.setdefault((f.device, f.row), []).append(f)
         self.groups = []
-        for (device, row_name), members in groups.items():
-            members.sort(key=lambda f: f.gx)
-            name = device if len([k for k in groups if k[0] == device]) == 1 else f"{device}_{row_name}"
+        for name, members in self.gate_groups():
             net = members[0].gate
             reach = self.config.get("pad_reach", 2 * t.site)
             low, high = members[0].gx - reach, members[-1].gx + reach
@@ -430,31 +485,40 @@ class CellModel:
             self.add(x >= max(low, t.poly_pad_half), x <= min(high, self.width - t.poly_pad_half),
                      y >= t.tap_half + r.nm("Gat.d") + t.poly_pad_half,
                      y <= t.height - t.poly_pad_half - r.nm("Cnt.b"))
-            active_low = min(f.y0 if f.w >= 2 * t.cont_land or t.rows[f.row].align == "bottom"
-                             else f.y1 - 2 * t.cont_land for f in members)
-            active_high = max(f.y1 if f.w >= 2 * t.cont_land or t.rows[f.row].align == "top"
-                              else f.y0 + 2 * t.cont_land for f in members)
-            # The bar that joins the gates may run at another height than the contact, joined by a stub,
-            # so that it can pass between two rows where no contact fits.
             half = t.poly_bar_half
             bar = grid_int(f"bar_y_{name}")
             gap = r.nm("Gat.d")
-            below = bar < active_low
-            self.add(z3.Or(bar <= active_low - half - gap, bar >= active_high + half + gap))
-            side = self.config.get("gate_side", {}).get(device)
-            if side is not None:
-                if side not in ("above", "below"):
-                    raise ModelError(f"{device}: gate_side is above or below, not {side}")
-                self.add(below if side == "below" else z3.Not(below))
-            self.add(z3.If(below, y <= active_low - t.poly_pad_half - gap, y >= active_high + t.poly_pad_half + gap))
+            cap = r.nm("Gat.c")
+            if len({f.row for f in members}) == 1:
+                # The bar that joins the gates may run at another height than the contact, joined by a stub,
+                # so that it can pass between two rows where no contact fits.
+                active_low, active_high = self.active_span(members)
+                below = bar < active_low
+                self.add(z3.Or(bar <= active_low - half - gap, bar >= active_high + half + gap))
+                sides = {self.config.get("gate_side", {}).get(f.device) for f in members} - {None}
+                if len(sides) > 1:
+                    raise ModelError(f"gate line {name}: its devices ask for gate sides {', '.join(sorted(sides))}")
+                for side in sides:
+                    if side not in ("above", "below"):
+                        raise ModelError(f"{name}: gate_side is above or below, not {side}")
+                    self.add(below if side == "below" else z3.Not(below))
+                self.add(z3.If(below, y <= active_low - t.poly_pad_half - gap, y >= active_high + t.poly_pad_half + gap))
+                spans = {f.name: (z3.If(below, bar - half, f.y0 - cap), z3.If(below, f.y1 + cap, bar + half))
+                         for f in members}
+            else:
+                # A line of two rows runs each finger across the band between them to one bar, as a kit
+                # cell runs one poly line through the NMOS and the PMOS of an input.
+                lower_row, band_low, band_high = self.band(name, members)
+                self.add(bar >= band_low + half + gap, bar <= band_high - half - gap,
+                         y >= band_low + t.poly_pad_half + gap, y <= band_high - t.poly_pad_half - gap)
+                spans = {f.name: (f.y0 - cap, bar + half) if f.row == lower_row else (bar - half, f.y1 + cap)
+                         for f in members}
             bounds = (low - t.poly_pad_half, high + t.poly_pad_half)
             owner = f"gate_{name}"
-            cap = r.nm("Gat.c")
             for f in members:
-                y0 = z3.If(below, bar - half, f.y0 - cap)
-                y1 = z3.If(below, f.y1 + cap, bar + half)
+                y0, y1 = spans[f.name]
                 self.rect("GatPoly", net, f.gx - f.l // 2, f.gx + f.l - f.l // 2, y0, y1, owner=owner,
-                          bounds=(f.gx - f.l, f.gx + f.l))
+                          bounds=(f.gx - f.l, f.gx + f.l)).finger = f.row
             first, last = members[0], members[-1]
             self.rect("GatPoly", net, smaller(first.gx - first.l // 2, x - half), larger(last.gx + last.l - last.l // 2, x + half),
                       bar - half, bar + half, owner=owner, bounds=bounds)
@@ -712,6 +776,10 @@ class CellModel:
                 for b in shapes[i + 1:]:
                     if layer == "M2" and a.owner and a.owner == b.owner:
                         continue
+                    # The fingers of a line from its two rows meet only inside its bar, where they may
+                    # overlap each other in part.
+                    if layer == "GatPoly" and a.owner == b.owner and a.finger and b.finger and a.finger != b.finger:
+                        continue
                     if self.far(a, b, space):
                         continue
                     wide = space
@@ -766,7 +834,7 @@ class CellModel:
         name = poly.owner[len("gate_"):]
         for group_name, members, _x, _y in self.groups:
             if group_name == name:
-                return active.owner == f"chain_{self.finger_chain[members[0].name]}"
+                return active.owner in {f"chain_{self.finger_chain[f.name]}" for f in members}
         return False
 
     @staticmethod

@@ -35,6 +35,17 @@ terminal reaches a trunk with its own strip or by a Metal2 drop. VDD and VSS
 terminals may reach their rail with their strip, and VDDL terminals may drop
 on Metal2 straight into the VDDL foot, which with the stripe is VDDL's rail.
 
+A generator input may join devices on one gate net into a gate line
+(``gate_lines``), whose fingers share one poly network and one gate contact.
+Devices of one row share a bar above or below the row, as the fingers of one
+device do. Devices of two rows share a bar in the band between the rows, and
+each finger's poly runs across to it, as a kit cell runs one poly line through
+the NMOS and the PMOS of an input. The bar and the contact keep Gat.d from
+every finger in the chains of both rows. The fingers of a line from its two
+rows may overlap each other in part inside the bar, and no other pair of
+shapes is excused from Gat.b. The NAND case with a line for each input fits
+in 5 sites and not in the kit's 4.
+
 A net that the generator input lists under ``metal2_trunks`` may lay any
 trunk but a pin's first on Metal2, Mn.a wide. Its terminals reach such a
 trunk by their drops alone, and a drop or link meets it on Metal2 with no
@@ -73,7 +84,8 @@ named ``rail`` or ``foot``. ``reach`` says how each terminal reaches its net,
 ``strip N`` by its own Metal1 strip onto trunk N and ``drop N`` by a Metal2
 drop. A terminal is named by its finger and side, such as ``MN1_2.d`` for
 the drain column of MN1's third finger (a column that two fingers share
-takes the left one's name), by its gate group, such as ``MN1.g``, or as
+takes the left one's name), by its gate group, such as ``MN1.g`` or
+``MNA+MPA.g`` for a gate line, or as
 ``tie``. ``access`` lists a pin's access points as site columns on its first
 trunk. The heights and extents of trunks, strips, pads and links are left to
 z3. The search writes the table, and a layout engineer may edit it. From the
@@ -272,15 +284,34 @@ the same, every gate over the island above its row and the    45, 48, 51    unsa
 contacts at the bottom
 every NMOS right of the island with ten nets free to use      68, 70        unknown            3 billion, the limit
 Metal2 trunks
+------------------------------------------------------------  ------------  -----------------  --------------------------
+gate lines for MPI and MP4 with MNI and MN4 over them, for    48, 52        unsat              35 to 79 million
+MPS and MP3, and for each stack, every NMOS but the N2
+stack over the island (five variants)
+gate lines, the N2 stack, MNO and the hysteresis branch over  52, 54        unsat              25 to 79 million
+the island left of MP7, the N1 stack right of the island,
+contacts at the bottom or the top of the row over the island
+gate lines, every NMOS right of the island                    68            unknown            800 million, the limit
+same                                                          72            unsat              636 million
 ============================================================  ============  =================  ==========================
 
-The last two questions ran for 8382 and 8278 s on one core each.
+The two questions with ten Metal2 nets ran for 8382 and 8278 s on one core
+each. The rows below the second line ask the model of this page with gate
+lines (*Routing*), on 2026-12-21. Four lines there give A two gate contacts
+instead of seven and AN one for the N2 stack instead of three.
 
-The island and the VDDH PMOS alone answer sat at 45 sites, and so do they
-with MNI and either MNS or MN4 over the island, but not with all three. The
-unsat cores that we took, with every constraint tracked, name the poly of
-MPI's gate, the gates of MN1 to MN3 and the actives on either side, which is
-the band between the island and the row over it, together with the drops of
-AN and X. We have not found the constraint that the answers rest on, so the
-cell stands on the pending list. From the second row on, MN1 to MN3 are
-2.49 um wide and fold into three fingers each.
+The questions that we asked of reduced cells, with devices taken out of a
+floorplan, mislead in two ways. A net left with one terminal draws a lone
+strip that the whole cell never draws, and the reduced set of MPI, MNI and
+MN1 to MN3 over the island, unsat with it, answered sat without it. The
+devices that stay also move along their rows, so a reduced cell asks about
+another placement. We therefore no longer read the reduced answers of
+2026-12-20 as the cause. On the 72-site floorplan with gate lines, the
+question without any spacing rule answered sat in 10 million, with the
+poly spacing alone sat in 13 million, and with the Metal1 and poly spacing
+but not the Metal2 spacing unsat in 589 million. With the Metal1 spacing
+alone, or without the poly spacing, it ran out at 600 million. The answer
+rests on the Metal1 spacing, with the poly's or without it, and we have not
+found which pairs, so the cell stands on the pending list. From
+the second row on, MN1 to MN3 are 2.49 um wide and fold into three fingers
+each.

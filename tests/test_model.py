@@ -116,6 +116,82 @@ def test_narrow_long_device_leaves_room_for_its_contact_landing(template):
     assert finger.span == 2000 + 2 * (150 + 70)
 
 
+def nand_with_lines(width=5):
+    circuit, config = case("nand2", width=width)
+    config["gate_lines"] = [["MNA", "MPA"], ["MNB", "MPB"]]
+    return circuit, config
+
+
+# The rows' own edges leave each PMOS finger 5 nm right of its NMOS finger, and an offset of 100 nm
+# leaves 105 nm, so that the two overlap in part inside the bar.
+@pytest.mark.parametrize("offset", [0, 100])
+def test_gate_lines_run_each_input_through_both_rows(template, tmp_path, offset):
+    from cellgen import drc
+
+    circuit, config = nand_with_lines()
+    config["offsets"] = {"vddh": offset}
+    cell = model.CellModel(circuit, config, template)
+    answer = model.solve(cell)
+    assert sorted(term.label for term in cell.terminals if term.kind == "gate") == ["MNA+MPA.g", "MNB+MPB.g"]
+
+    # two poly networks, each from below the NMOS fingers to above the PMOS fingers
+    drawing = build.draw(cell, answer)
+    nmos = [f for f in cell.fingers if f.row == "lower"]
+    pmos = [f for f in cell.fingers if f.row == "vddh"]
+    above = {f.gate: f.gx for f in pmos}
+    assert all(0 < above[f.gate] - f.gx < f.l for f in nmos)
+    polys = list(drawing.regions["GatPoly"].each())
+    assert len(polys) == 2
+    for poly in polys:
+        box = poly.bbox()
+        assert box.bottom < min(f.y0 for f in nmos) and box.top > max(f.y1 for f in pmos)
+
+    # The kit's deck finds nothing in the drawn cell.
+    path = tmp_path / "test_nand2.gds"
+    build.write_gds("test_nand2", drawing, build.pin_shapes(cell, drawing), build.label_points(cell, answer), path)
+    assert drc.run("test_nand2", path, tmp_path / "drc") == []
+
+
+def test_nand_with_gate_lines_fits_the_kits_four_sites(template):
+    # The aim of the gate lines; the model still asks one site more (listed on signoff/pending).
+    circuit, config = nand_with_lines(width=4)
+    try:
+        model.solve(model.CellModel(circuit, config, template))
+    except model.ModelError:
+        pytest.xfail("the NAND with gate lines needs 5 sites, one more than sg13g2_nand2_1")
+
+
+def line_bar_at(template, depth):
+    """The NAND with input A's bar held depth nm above the lowest height that its band allows."""
+    circuit, config = nand_with_lines()
+    cell = model.CellModel(circuit, config, template)
+    nmos_top = max(f.y1 for f in cell.fingers if f.row == "lower")
+    lowest = nmos_top + template.poly_bar_half + template.rules.nm("Gat.d")
+    cell.add(model.GRID * z3.Int("bar_y_MNA+MPA") == lowest + depth)
+    cell.solver.set("rlimit", config["rlimit"])
+    return cell.solver.check()
+
+
+def test_gate_line_bar_keeps_gat_d_from_the_fingers_it_passes(template):
+    assert line_bar_at(template, 0) == z3.sat
+    assert line_bar_at(template, -model.GRID) == z3.unsat
+
+
+@pytest.mark.parametrize("lines, side, message", [
+    ([["MNA", "MPB"]], {}, "have the gates A, B, and a gate line joins one net"),
+    ([["MNA", "MPA"], ["MPA", "MNB"]], {}, "MPA stands in two gate lines"),
+    ([["MNA", "MPX"]], {}, "the CDL has no device MPX"),
+    ([["MNA"]], {}, "a gate line names two devices or more"),
+    ([["MNA", "MPA"]], {"MNA": "above"}, "a line of two rows runs between them, so it takes no gate_side"),
+])
+def test_a_gate_line_that_cannot_be_drawn_fails_before_solving(template, lines, side, message):
+    circuit, config = case("nand2")
+    config["gate_lines"] = lines
+    config["gate_side"] = side
+    with pytest.raises(model.ModelError, match=message):
+        model.CellModel(circuit, config, template)
+
+
 def trunks_stacked(template, gap):
     """The inverter with a free, via-wide Y trunk held gap nm above the A pin trunk, overlapping it in x."""
     circuit, config = case("inverter", width=4)
