@@ -43,8 +43,7 @@ each finger's poly runs across to it, as a kit cell runs one poly line through
 the NMOS and the PMOS of an input. The bar and the contact keep Gat.d from
 every finger in the chains of both rows. The fingers of a line from its two
 rows may overlap each other in part inside the bar, and no other pair of
-shapes is excused from Gat.b. The NAND case with a line for each input fits
-in 5 sites and not in the kit's 4.
+shapes is excused from Gat.b.
 
 A net that the generator input lists under ``metal2_trunks`` may lay any
 trunk but a pin's first on Metal2, Mn.a wide. Its terminals reach such a
@@ -173,9 +172,11 @@ nand2               5 sites   5 sites      sg13g2_nand2_1 4 sites
 inverter4           7 sites   6 sites      sg13g2_inv_4   6 sites
 ==================  ========  ===========  =============  ===========
 
-The NAND misses the kit's width by one site. The kit runs one poly line
-through both of a gate's devices, and the model gives each row's devices a
-gate contact of their own.
+The NAND misses the kit's width by one site, since each row's devices get a
+gate contact of their own. With a gate line for each input and one contact a
+column in the PMOS row, the same devices fit the kit's 4 sites with two
+access points on every pin and no marker from the kit's deck, and not 3
+sites. A test asks both questions.
 
 chb_lsup_dcvs_1
 ---------------

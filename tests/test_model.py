@@ -116,9 +116,11 @@ def test_narrow_long_device_leaves_room_for_its_contact_landing(template):
     assert finger.span == 2000 + 2 * (150 + 70)
 
 
-def nand_with_lines(width=5):
+def nand_with_lines(width=4):
+    """The NAND case with a gate line for each input and one contact a column in the PMOS row."""
     circuit, config = case("nand2", width=width)
     config["gate_lines"] = [["MNA", "MPA"], ["MNB", "MPB"]]
+    config["contacts"] = {"vddh": 1}
     return circuit, config
 
 
@@ -152,13 +154,13 @@ def test_gate_lines_run_each_input_through_both_rows(template, tmp_path, offset)
     assert drc.run("test_nand2", path, tmp_path / "drc") == []
 
 
-def test_nand_with_gate_lines_fits_the_kits_four_sites(template):
-    # The aim of the gate lines; the model still asks one site more (listed on signoff/pending).
-    circuit, config = nand_with_lines(width=4)
-    try:
+def test_nand_with_gate_lines_fits_the_kits_four_sites_and_not_three(template):
+    circuit, config = nand_with_lines()
+    answer = model.solve(model.CellModel(circuit, config, template))
+    assert answer.result == "sat" and not answer.misses
+    circuit, config = nand_with_lines(width=3)
+    with pytest.raises(model.ModelError, match=r"does it fit in 3 sites\?"):
         model.solve(model.CellModel(circuit, config, template))
-    except model.ModelError:
-        pytest.xfail("the NAND with gate lines needs 5 sites, one more than sg13g2_nand2_1")
 
 
 def line_bar_at(template, depth):
