@@ -77,8 +77,9 @@ def test_the_last_pin_track_stands_and_one_beyond_the_row_fails(searched, templa
 
 
 def test_a_link_to_a_trunk_that_is_not_earlier_fails(searched, template):
+    # The search may give A one trunk or two, so the test writes the second itself.
     def change(table):
-        table["A"]["trunks"][1] = {"wide": False, "jog": 1}
+        table["A"]["trunks"][1:] = [{"wide": False, "jog": 1}]
     fails(searched, template, change, r"routes.A.trunks\[1\]: trunk 1 is not an earlier trunk of net A")
 
 
