@@ -164,13 +164,13 @@ for this work gave sg13g2_inv_1 as 1.92 um, sg13g2_nand2_1 as 2.40 um and
 sg13g2_inv_4 as 3.36 um. The kit's LEF gives 1.44, 1.92 and 2.88 um, and
 the table uses the LEF.
 
-==================  ========  ===========  =============  ===========
-case                target    committed    kit cell       kit width
-==================  ========  ===========  =============  ===========
-inverter            4 sites   3 sites      sg13g2_inv_1   3 sites
-nand2               5 sites   5 sites      sg13g2_nand2_1 4 sites
-inverter4           7 sites   6 sites      sg13g2_inv_4   6 sites
-==================  ========  ===========  =============  ===========
+==================  ========  ===========  ==============  ===========
+case                target    committed    kit cell        kit width
+==================  ========  ===========  ==============  ===========
+inverter            4 sites   3 sites      sg13g2_inv_1    3 sites
+nand2               5 sites   5 sites      sg13g2_nand2_1  4 sites
+inverter4           7 sites   6 sites      sg13g2_inv_4    6 sites
+==================  ========  ===========  ==============  ===========
 
 The NAND misses the kit's width by one site, since each row's devices get a
 gate contact of their own. With a gate line for each input and one contact a
@@ -286,33 +286,39 @@ contacts at the bottom
 every NMOS right of the island with ten nets free to use      68, 70        unknown            3 billion, the limit
 Metal2 trunks
 ------------------------------------------------------------  ------------  -----------------  --------------------------
-gate lines for MPI and MP4 with MNI and MN4 over them, for    48, 52        unsat              35 to 79 million
+gate lines for MPI and MP4 with MNI and MN4 over them, for    48, 52        unsat              71 and 50 million
 MPS and MP3, and for each stack, every NMOS but the N2
-stack over the island (five variants)
-gate lines, the N2 stack, MNO and the hysteresis branch over  52, 54        unsat              25 to 79 million
-the island left of MP7, the N1 stack right of the island,
-contacts at the bottom or the top of the row over the island
+stack over the island, two offsets of that row
+gate lines, the N2 stack, MNO and the hysteresis branch in    52, 54        unsat              25 to 79 million
+the row over the island, which ends short of MP7, in two
+orders, the N1 stack right of the island, contacts at the
+bottom or the top of the row over the island
+the same with up to four trunks a net                         54            unsat              629 million
 gate lines, every NMOS right of the island                    68            unknown            800 million, the limit
 same                                                          72            unsat              636 million
+same, the NMOS contacts at the top of their row               72            unsat              241 million
+same with a pad reach of three sites, up to four trunks a     72            unknown            800 million, the limit
+net, or nine nets free to use Metal2 trunks, each alone
 ============================================================  ============  =================  ==========================
 
 The two questions with ten Metal2 nets ran for 8382 and 8278 s on one core
 each. The rows below the second line ask the model of this page with gate
-lines (*Routing*), on 2026-12-21. Four lines there give A two gate contacts
-instead of seven and AN one for the N2 stack instead of three.
+lines (*Routing*), on 2026-12-21. Their lines give A two or three gate
+contacts instead of seven and the N2 stack one instead of three.
 
 The questions that we asked of reduced cells, with devices taken out of a
 floorplan, mislead in two ways. A net left with one terminal draws a lone
 strip that the whole cell never draws, and the reduced set of MPI, MNI and
 MN1 to MN3 over the island, unsat with it, answered sat without it. The
 devices that stay also move along their rows, so a reduced cell asks about
-another placement. We therefore no longer read the reduced answers of
-2026-12-20 as the cause. On the 72-site floorplan with gate lines, the
+another placement. We therefore no longer take the reduced answers, such
+as the island and the VDDH PMOS with MNI, MNS and MN4, for the cause. On the
+72-site floorplan with gate lines, the
 question without any spacing rule answered sat in 10 million, with the
 poly spacing alone sat in 13 million, and with the Metal1 and poly spacing
 but not the Metal2 spacing unsat in 589 million. With the Metal1 spacing
-alone, or without the poly spacing, it ran out at 600 million. The answer
-rests on the Metal1 spacing, with the poly's or without it, and we have not
-found which pairs, so the cell stands on the pending list. From
-the second row on, MN1 to MN3 are 2.49 um wide and fold into three fingers
-each.
+alone, with the Metal2 spacing alone, or without the poly spacing, it ran
+out at 600 million. The answer needs the Metal1 spacing, since the poly
+spacing alone leaves the cell sat, and we have not found which pairs it
+rests on, so the cell stands on the pending list. From the second row on,
+MN1 to MN3 are 2.49 um wide and fold into three fingers each.

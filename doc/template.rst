@@ -34,17 +34,17 @@ y = 1.75 to 4.17, and PMOS pSD from y = 1.76 to 3.60.
 The VDDL island
 ---------------
 
-===========================  ============  =============================================
-item                         value         set by
-===========================  ============  =============================================
-island top                   1.59 um       NW.b1 (1.80 um) below the mirrored row's NWell at 3.39 um
-island bottom                0.40 um       NW.f gives 0.39 um above the tap; 0.40 um keeps the plan's PMOS band
-island left edge             2.10 um min   NWell overhang 0.30 um plus NW.b1
-island PMOS active           0.71 to 1.28  NW.c (0.31 um) inside the island
-VDDL stripe                  track 6       x = 2.88 um over the tie; track 5 leaves the tie's NW.e 0.09 um short of 2.10 um
-VDDH NWell left edge         island + 1.80 NW.b1
-foot reach past the island   0.91 um       half of NW.b1, so that facing feet overlap
-===========================  ============  =============================================
+===========================  ==============  =============================================
+item                         value           set by
+===========================  ==============  =============================================
+island top                   1.59 um         NW.b1 (1.80 um) below the mirrored row's NWell at 3.39 um
+island bottom                0.40 um         NW.f gives 0.39 um above the tap; 0.40 um keeps the plan's PMOS band
+island left edge             2.10 um min     NWell overhang 0.30 um plus NW.b1
+island PMOS active           0.71 to 1.28    NW.c (0.31 um) inside the island
+VDDL stripe                  track 6         x = 2.88 um over the tie; track 5 leaves the tie's NW.e 0.09 um short of 2.10 um
+VDDH NWell left edge         island + 1.80   NW.b1
+foot reach past the island   0.91 um         half of NW.b1, so that facing feet overlap
+===========================  ==============  =============================================
 
 A cell with an island carries its VDDH NWell across its whole width, 0.24 um
 past both sides, from y = 3.39 um up, the height where the mirrored row's
