@@ -163,20 +163,24 @@ def test_nand_with_gate_lines_fits_the_kits_four_sites_and_not_three(template):
         model.solve(model.CellModel(circuit, config, template))
 
 
-def line_bar_at(template, depth):
-    """The NAND with input A's bar held depth nm above the lowest height that its band allows."""
+def line_bar_at(template, edge, depth):
+    """The NAND with input A's bar held depth nm inside the lowest or highest height that its band allows."""
     circuit, config = nand_with_lines()
     cell = model.CellModel(circuit, config, template)
-    nmos_top = max(f.y1 for f in cell.fingers if f.row == "lower")
-    lowest = nmos_top + template.poly_bar_half + template.rules.nm("Gat.d")
-    cell.add(model.GRID * z3.Int("bar_y_MNA+MPA") == lowest + depth)
+    keep = template.poly_bar_half + template.rules.nm("Gat.d")
+    if edge == "low":
+        bar = max(f.y1 for f in cell.fingers if f.row == "lower") + keep + depth
+    else:
+        bar = min(f.y0 for f in cell.fingers if f.row == "vddh") - keep - depth
+    cell.add(model.GRID * z3.Int("bar_y_MNA+MPA") == bar)
     cell.solver.set("rlimit", config["rlimit"])
     return cell.solver.check()
 
 
-def test_gate_line_bar_keeps_gat_d_from_the_fingers_it_passes(template):
-    assert line_bar_at(template, 0) == z3.sat
-    assert line_bar_at(template, -model.GRID) == z3.unsat
+@pytest.mark.parametrize("edge", ["low", "high"])
+def test_gate_line_bar_keeps_gat_d_from_the_fingers_it_passes(template, edge):
+    assert line_bar_at(template, edge, 0) == z3.sat
+    assert line_bar_at(template, edge, -model.GRID) == z3.unsat
 
 
 @pytest.mark.parametrize("lines, side, message", [
