@@ -321,10 +321,7 @@ class CellModel:
         space = self.rules.nm("Act.b")
         boxes = []
         for index, chain in enumerate(self.chains):
-            low = min(f.y0 if f.w >= 2 * t.cont_land or t.rows[f.row].align == "bottom" else f.y1 - 2 * t.cont_land
-                      for f in chain)
-            high = max(f.y1 if f.w >= 2 * t.cont_land or t.rows[f.row].align == "top" else f.y0 + 2 * t.cont_land
-                       for f in chain)
+            low, high = self.active_span(chain)
             boxes.append((chain[0].xl - t.cont_land, chain[-1].xr + t.cont_land, low, high, chain[0].name))
         for i, a in enumerate(boxes):
             for b in boxes[i + 1:]:
@@ -498,7 +495,8 @@ class CellModel:
                 sides = {self.config.get("gate_side", {}).get(f.device) for f in members} - {None}
                 if len(sides) > 1:
                     raise ModelError(f"gate line {name}: its devices ask for gate sides {', '.join(sorted(sides))}")
-                for side in sides:
+                if sides:
+                    side = sides.pop()
                     if side not in ("above", "below"):
                         raise ModelError(f"{name}: gate_side is above or below, not {side}")
                     self.add(below if side == "below" else z3.Not(below))
