@@ -3,6 +3,8 @@
 The cell's bench and the kit's reference benches run at every corner of the
 configuration, on extracted netlists. The page names the commit and the date
 of the run, and states each run that gave no figures with signoff's reason.
+What the bench does not run, such as other temperatures and input rates, comes
+from the cell's own notes, cells/CELL/datasheet.md.
 """
 
 import argparse
@@ -118,6 +120,49 @@ def supply_order(runs, cell, corners):
             "VDDL up before VDD, or hold X's loads with a core-side isolation enable until VDDL is good.")
 
 
+def notes(cell):
+    """The cell's notes, heading -> text, each set under the page's section of that heading."""
+    path = Path(f"cells/{cell}/datasheet.md")
+    if not path.is_file():
+        return {}
+    sections = {}
+    heading = None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if line.startswith("## "):
+            heading = line[3:].strip()
+            if heading in sections:
+                raise DatasheetError(f"{path}:{number}: heading '{heading}' comes twice")
+            sections[heading] = []
+        elif heading is not None:
+            sections[heading].append(line)
+        elif line.strip() and not (line.startswith("<!--") and line.rstrip().endswith("-->")):
+            raise DatasheetError(f"{path}:{number}: text before the first heading")
+    texts = {heading: "\n".join(lines).strip() for heading, lines in sections.items()}
+    empty = [heading for heading, text in texts.items() if not text]
+    if empty:
+        raise DatasheetError(f"{path}: no text under '{empty[0]}'")
+    return texts
+
+
+def add_notes(lines, cell_notes):
+    """Set each note at the end of its section, and fail on a note whose heading the page lacks."""
+    headings = [line[3:] for line in lines if line.startswith("## ")]
+    stray = [heading for heading in cell_notes if heading not in headings]
+    if stray:
+        raise DatasheetError(f"the cell's notes have a section '{stray[0]}', which the page lacks")
+    placed = []
+    current = None
+    for line in lines + ["## "]:
+        if line.startswith("## "):
+            if current in cell_notes:
+                while placed[-1] == "":
+                    placed.pop()
+                placed += ["", cell_notes[current], ""]
+            current = line[3:]
+        placed.append(line)
+    return placed[:-1]
+
+
 def corner_vdd(corner):
     """VDD of a corner named as the kit names its libraries, such as slow_1p08V_125C."""
     match = re.search(r"_(\d+)p(\d+)V_", corner)
@@ -126,7 +171,7 @@ def corner_vdd(corner):
     return float(f"{match.group(1)}.{match.group(2)}")
 
 
-def page(cell, commands, runs, corners, references, beside, sizes, run_name, date):
+def page(cell, commands, runs, corners, references, beside, sizes, run_name, date, cell_notes=None):
     made_by = " and ".join(f"`{command}`" for command in commands)
     lines = [f"# {cell}",
              "",
@@ -190,7 +235,7 @@ def page(cell, commands, runs, corners, references, beside, sizes, run_name, dat
             lines.append(f"| {corner} | {vdd if vdd else 'the corner'} V | {reason.split(': ', 2)[-1]} |")
         lines.append("")
     else:
-        lines += ["The cell converted in every run.", ""]
+        lines += ["The cell converted in every run of this page.", ""]
     lines.append(f"This run covers the configuration's corners ({', '.join(corners)}) and "
                  f"{len(points)} more with VDD at its maximum, and no other corner.")
 
@@ -200,10 +245,12 @@ def page(cell, commands, runs, corners, references, beside, sizes, run_name, dat
               + " and ".join(f"{value(runs[(cell, corner, None)], 'power_up_mv', 1)} mV at {corner}"
                              for corner in corners)
               + ". " + supply_order(runs, cell, corners)]
-    return "\n".join(lines) + "\n"
+    return "\n".join(add_notes(lines, cell_notes or {})) + "\n"
 
 
 def sheet(config, cell, references, beside, lef, out_pattern):
+    # Read the notes first, so that a garbled file fails before the runs.
+    cell_notes = notes(cell)
     kit_lef = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
     sizes = {cell: lef_size(lef.replace("{cell}", cell), cell)}
     sizes.update({name: lef_size(kit_lef, name) for name in references})
@@ -223,7 +270,7 @@ def sheet(config, cell, references, beside, lef, out_pattern):
     out = Path(out_pattern.replace("{cell}", cell))
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(page(cell, commands, runs, corners, references, [bench for _, bench in beside], sizes,
-                        run_name, date))
+                        run_name, date, cell_notes))
     return out
 
 

@@ -25,12 +25,21 @@ point with the input held low and held high. A cell may be inverting, as the
 kit's inverter is in the test below, and its delays then run from each input
 edge to the opposite output edge.
 
+The tables hold for these straight ramps. A VDDL gate's edge approaches its
+rail slowly, and our shifters switch near the top of A's swing. With such a
+gate driving A, the delay is therefore longer than the table gives at the
+same slew, and STA and the Verilog model are optimistic.
+
 Each run lasts two periods of the corner's event rate past the ramp. An
 earlier method took both edges in one run, the second after a window of two
 periods. chb_lsup_wcm_1's mirror settles over microseconds at the typical
 corner, and that run put its falling delay at 2.30 ns slew and 23.4 fF 4 %
 under signoff's, which starts settled. It read 6.88 ns after 200 ns of
-settling, 7.05 ns after 1 us and 7.14 ns after 5 us.
+settling, 7.05 ns after 1 us and 7.14 ns after 5 us. At slow_1p08V_m40C the
+mirror takes tens of microseconds to settle. An edge that follows soon after
+the one before is therefore much faster than the library, which gives the
+settled delay, and a data-to-req margin through this cell cannot be taken
+from the library at that corner.
 
 The input capacitance is the charge into the pin during its own ramp, over
 the swing, as the kit's tables take it. Counted over the whole half, it also
@@ -60,7 +69,9 @@ while a corner finishes. *CI time* gives each stage's time on two cores. A run t
 that lacks a figure stops the characterisation, and no library is written.
 
 The specify block takes each edge's delay at 0.1 pF and at the measured
-driver's slew, interpolated in the typical tables as a timer would.
+driver's slew, interpolated in the typical tables as a timer would. Since
+those tables hold for straight ramps, the specify block is optimistic for a
+shifter that a VDDL gate drives, as STA is.
 
 Time step
 ---------

@@ -31,7 +31,7 @@ Findings of the first review
      - At 0.36 V and -40 C the ss NMOS loses most of its current while the PMOS on VDD does not, so a DCVS shifter sized at the typical and slow-hot corners stops converting. The plan's slow corner was the fast end for VDDL logic.
      - high
      - A third, cold corner for every cell but the reference, with a slower bench input there. chb_lsup_dcvs_1 keeps a two-corner specification in its own configuration, and the study reports where it stops.
-     - ``signoff/chb.toml`` holds chb_lsup_wcm_1 at all three corners, with Liberty for each and the shifter bench at 100 kHz at the cold corner, and the cell meets its cold rows after extraction (297 ns against 2500 ns, and 460 ns with VDD at 1.32 V). The locked limits of ``signoff/chb_ref.toml`` name the two corners of the reference cell. The study comes later.
+     - ``signoff/chb.toml`` holds chb_lsup_wcm_1 at all three corners, with Liberty for each and the shifter bench at 100 kHz at the cold corner, and the cell meets its cold rows after extraction, with the figures in its datasheet. The locked limits of ``signoff/chb_ref.toml`` name the two corners of the reference cell. The study comes later.
    * - R4
      - Asking z3 for the minimum width under a resource limit returned unknown on a model that was sat at a fixed width, so a build that fails on unknown would fail cells that have a layout.
      - high

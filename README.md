@@ -2,7 +2,9 @@
 
 channelbridge is a cell library for the IHP SG13G2 process. Its cells carry a four-phase bundled-data channel from an always-on domain on a low supply, VDDL, into the 1.2 V core. The kit has no level shifters and no Muller cells, so we draw them ourselves: up- and down-shifters, C-elements, a mutex and a latch controller, in rows that abut the kit's sg13g2_stdcell cells. A generator places and routes each cell from its hand-written schematic, and the machine's `signoff` command judges the result.
 
-Two cells are drawn so far. chb_lsup_dcvs_1, the conventional cross-coupled up-shifter, is the reference cell, signed off in `signoff/chb_ref.toml` at the typical and slow-hot corners. chb_lsup_wcm_1, the Wilson current-mirror up-shifter, is the first cell of the main library, signed off in `signoff/chb.toml` at all three corners, the slow cold one included.
+Two cells are drawn so far. chb_lsup_dcvs_1, the conventional cross-coupled up-shifter, is the reference cell, signed off in `signoff/chb_ref.toml` at the typical and slow-hot corners. Its specification names those two corners alone. On slow silicon at 25 C it does not convert at the 0.40 V design point, and with VDD at 1.32 V it does not convert at any input rate. At -40 C it does not convert over its VDDL range.
+
+chb_lsup_wcm_1, the Wilson current-mirror up-shifter, is the first cell of the main library, signed off in `signoff/chb.toml` at all three corners, the slow cold one included. At the cold corner it is judged with that corner's 100 kHz input. At 10 MHz it does not convert at slow_1p08V_m40C, nor on slow silicon at 25 C with VDD at 1.32 V and VDDL at 0.36 V.
 
 ## Getting started
 
