@@ -91,7 +91,7 @@ A second reading of the plan against the specification found four cases (S1 to S
      - The corners lower VDD and VDDL together, yet the two supplies move independently. VDDL at its low end with VDD at its high end gives the cross-coupled PMOS more drive and the subthreshold pull-down none.
      - high
      - Conversion rows at VDD 1.32 V at the slow corners for every up-shifter and for chb_lscelem_1, and at slow_1p08V_125C for chb_lsup_dcvs_1. Benches take VDD from the corner.
-     - The ``converts_vdd_max`` rows of the locked limits. Both shifters meet them after extraction: chb_lsup_wcm_1 with vddl_min 276 mV at slow-hot and 302 mV at slow-cold with VDD 1.32 V, and chb_lsup_dcvs_1 with 325 mV at slow-hot with VDD 1.32 V, where its 0.13 um predecessor did not convert.
+     - The ``converts_vdd_max`` rows of the locked limits. Both shifters meet them after extraction, with the figures in their datasheets, where chb_lsup_dcvs_1's 0.13 um predecessor did not convert at slow-hot with VDD 1.32 V.
    * - S3
      - With VDDL up and VDD at 0 V, a down-shifter whose first inverter sits on VDD drives its VDDL output high, and the always-on sender reads that as ack.
      - high
@@ -116,7 +116,7 @@ A second reading of the plan against the specification found four cases (S1 to S
      - The edge gap of a shifter grows with the supply pair and can change sign, so a req edge chosen from the nominal pairs can arrive before a data bit.
      - high
      - Delay rows at VDD 1.32 V, the lead taken from the worst point of the supply box, and a SPICE check of a req and data pair at the VDD-max pair.
-     - The ``delay_vdd_max`` rows and the block bench. Both shifters meet them after extraction: chb_lsup_wcm_1 with 10.5 ns at slow-hot and 460 ns at slow-cold with VDD 1.32 V, and chb_lsup_dcvs_1 with 12.2 ns at slow-hot with VDD 1.32 V. The block bench stands on the pending list as ``case:data_req_skew``.
+     - The ``delay_vdd_max`` rows and the block bench. Both shifters meet them after extraction, with the figures in their datasheets. The block bench stands on the pending list as ``case:data_req_skew``.
    * - S8
      - With VDDL at 0 V and VDD ramped up, a shifter's latch can settle with X high, so the core sees req on both channels and raises ack into a dead domain.
      - high
