@@ -91,7 +91,7 @@ A second reading of the plan against the specification found four cases (S1 to S
      - The corners lower VDD and VDDL together, yet the two supplies move independently. VDDL at its low end with VDD at its high end gives the cross-coupled PMOS more drive and the subthreshold pull-down none.
      - high
      - Conversion rows at VDD 1.32 V at the slow corners for every up-shifter and for chb_lscelem_1, and at slow_1p08V_125C for chb_lsup_dcvs_1. Benches take VDD from the corner.
-     - The ``converts_vdd_max`` rows of the locked limits. Both shifters meet them after extraction, with the figures in their datasheets, where chb_lsup_dcvs_1's 0.13 um predecessor did not convert at slow-hot with VDD 1.32 V.
+     - The ``converts_vdd_max`` rows of the locked limits. Both shifters meet them after extraction, with the figures in their datasheets. chb_lsup_dcvs_1's 0.13 um predecessor did not convert at slow-hot with VDD 1.32 V.
    * - S3
      - With VDDL up and VDD at 0 V, a down-shifter whose first inverter sits on VDD drives its VDDL output high, and the always-on sender reads that as ack.
      - high
